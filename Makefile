@@ -1,0 +1,58 @@
+# gaterail build.
+#   make          synthesise the controller and write its SPICE subcircuit
+#   make sim      the regulation bench at tt, through signoff, with its figures
+#   make test     the Python tests, then signoff run on each configuration
+#   make pytest   the Python tests alone
+#   make clean    remove build/
+# Needs PDK_ROOT (the kit is $(PDK_ROOT)/ihp-sg13g2), yosys and python3.
+
+PYTHON  ?= python3
+YOSYS   ?= yosys
+CELLDIR  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CELLSPICE = $(CELLDIR)/spice/sg13g2_stdcell.spice
+
+CTRL_DIR   = build/ctrl
+CTRL_V     = $(CTRL_DIR)/gaterail_ctrl_syn.v
+CTRL_SP    = $(CTRL_DIR)/gaterail_ctrl.sp
+# The subcircuit's port order (supplies VDD VSS follow).
+CTRL_PORTS = clk en skip trim0 trim1 trim2 trim3 clkg t0 t1 t2 t3 boosten ready
+
+.PHONY: all ctrl sim test pytest signoff clean check-pdk
+.DELETE_ON_ERROR:
+
+all: ctrl
+
+ctrl: $(CTRL_SP)
+
+check-pdk:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(CELLSPICE)" || { echo "no cell netlist at $(CELLSPICE)" >&2; exit 1; }
+
+$(CTRL_V): rtl/gaterail_ctrl.sv synth/gaterail_ctrl.tcl | check-pdk
+	@mkdir -p $(CTRL_DIR)
+	OUT_V=$@ $(YOSYS) -q -l $(CTRL_DIR)/yosys.log -c synth/gaterail_ctrl.tcl
+
+$(CTRL_SP): $(CTRL_V) tools/ctrl_netlist.py | check-pdk
+	$(PYTHON) tools/ctrl_netlist.py --cells $(CELLSPICE) \
+	    --ports "$(CTRL_PORTS)" -o $@ $<
+
+SIGNOFF ?= signoff
+CONFIGS  = $(wildcard signoff/*.toml)
+# signoff/NAME.limits.toml files are included by the configurations, not run.
+RUN_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+
+sim: ctrl
+	$(SIGNOFF) sim signoff/gaterail.toml regulation --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# The project's tests, then the whole sign-off of each configuration. Its
+# last line is the verdict; only SIGNOFF PASS is signed off.
+test: ctrl pytest signoff
+
+signoff: ctrl
+	@set -e; for c in $(RUN_CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+clean:
+	rm -rf build

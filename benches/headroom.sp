@@ -1,0 +1,50 @@
+headroom: open-loop output at 50 uA into 10 pF, skipping held off
+* VREF is held at 1.2 V, above any FB, so the comparator never skips; the
+* decap is replaced by 10 pF (specification, section The product). Prints
+* vout_margin = mean VOUT - 3.0 V over 10 whole cycles after 1.5 us, and each
+* switch's |Vgs| (V) averaged over its conduction window (its BST low),
+* design review DR1.
+.include benches/macro_sources.inc
+VRF vref_s 0 1.2
+VEN en_s 0 pwl(0 0 100n 0 101n {vdd})
+VT0 t0_s 0 0
+VT1 t1_s 0 0
+VT2 t2_s 0 0
+VT3 t3_s 0 {vdd}
+CL vout 0 10p
+IL vout 0 50u
+.tran 0.2n 2.025u uic
+.control
+save v(vout) v(vdd) v(xdut.bst1) v(xdut.bst2) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
++ v(xdut.xpc.xs1.g) v(xdut.xpc.xs2.g) v(xdut.xpc.xs3.g) v(xdut.xpc.xs4.g) v(xdut.xpc.xs5.g)
++ v(xdut.xpc.xs1.nw) v(xdut.xpc.xs2.nw) v(xdut.xpc.xs3.nw) v(xdut.xpc.xs4.nw) v(xdut.xpc.xs5.nw)
+run
+let tm0 = 1.525e-6
+let tm1 = 2.025e-6
+meas tran vmean avg v(vout) from=$&tm0 to=$&tm1
+let vout_margin = vmean - 3.0
+print vout_margin
+.include benches/stress.inc
+* time-weighted means over the conduction windows (BST low)
+let w1 = v(xdut.bst1) lt 0.5*v(vdd)
+let w2 = v(xdut.bst2) lt 0.5*v(vdd)
+let p1 = w1*(v(vdd)-v(xdut.xpc.xs1.g))
+let p2 = w2*(v(xdut.xpc.n1)-v(xdut.xpc.xs2.g))
+let p3 = w1*(v(xdut.xpc.n2)-v(xdut.xpc.xs3.g))
+let p4 = w2*(v(xdut.xpc.n3)-v(xdut.xpc.xs4.g))
+let p5 = w1*(v(xdut.xpc.n4)-v(xdut.xpc.xs5.g))
+meas tran iw1 integ w1 from=$&tm0 to=$&tm1
+meas tran iw2 integ w2 from=$&tm0 to=$&tm1
+meas tran ip1 integ p1 from=$&tm0 to=$&tm1
+meas tran ip2 integ p2 from=$&tm0 to=$&tm1
+meas tran ip3 integ p3 from=$&tm0 to=$&tm1
+meas tran ip4 integ p4 from=$&tm0 to=$&tm1
+meas tran ip5 integ p5 from=$&tm0 to=$&tm1
+let vgs_s1 = ip1/iw1
+let vgs_s2 = ip2/iw2
+let vgs_s3 = ip3/iw1
+let vgs_s4 = ip4/iw2
+let vgs_s5 = ip5/iw1
+print vgs_s1 vgs_s2 vgs_s3 vgs_s4 vgs_s5
+.endc
+.end

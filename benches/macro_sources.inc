@@ -1,0 +1,17 @@
+* Common bench fixture of the whole macro (included by the macro decks).
+* Sources as the architecture names them (section Benches): CLK 20 MHz
+* through 200 Ohm with 1 ns edges, VREF 0.6 V through 10 kOhm, VDD ideal.
+* EN and TRIM come from the tile's logic through 1 kOhm.
+.include circuits/gaterail.sp
+.include build/ctrl/gaterail_ctrl.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+VDD vdd 0 {vdd}
+VCK ck_s 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
+RCK ck_s ck 200
+RRF vref_s vref 10k
+REN en_s en 1k
+RT0 t0_s trim0 1k
+RT1 t1_s trim1 1k
+RT2 t2_s trim2 1k
+RT3 t3_s trim3 1k
+XDUT vdd 0 ck vref en trim0 trim1 trim2 trim3 vout ready gaterail

@@ -1,0 +1,66 @@
+pump: pump core alone, open loop at 50 uA into 10 pF, bench clocks
+* The four phases come from pulse sources through 25 Ohm (about the output
+* resistance of clkgen's final stages) with clkgen's typical timing
+* (its bench at tt: BST-to-PHI 2.4 ns, gap 3.0 ns, guard 2.4 ns, 0.9 ns
+* edges). All nodes start at 0 V; the figures are taken over the last 20
+* cycles of 2 us. Prints vout_ol (V), each switch's |Vgs| averaged over its
+* conduction window (V, design review DR1), the worst hv device voltage (V)
+* and the core's efficiency from the phase sources and VDD (%).
+.param per=50n tr=0.9n
+VDD vdd 0 {vdd}
+* CLKG rising at 0: BST1 up 0.5, PHI2 down 2.9, PHI1 up 5.9, BST2 down 8.3 ns;
+* CLKG falling at 25 ns: the same with the numbers swapped.
+VB1 b1s 0 pulse(0 {vdd} 0.5n {tr} {tr} {33.3n-0.5n-tr} {per})
+VP2 p2s 0 pulse({vdd} 0 2.9n {tr} {tr} {30.9n-2.9n-tr} {per})
+VP1 p1s 0 pulse(0 {vdd} 5.9n {tr} {tr} {27.9n-5.9n-tr} {per})
+VB2 b2s 0 pulse({vdd} 0 8.3n {tr} {tr} {25.5n-8.3n-tr} {per})
+RB1 b1s bst1 25
+RB2 b2s bst2 25
+RP1 p1s phi1 25
+RP2 p2s phi2 25
+XDUT vdd 0 phi1 phi2 bst1 bst2 vout pump_core
+CL vout 0 10p
+IL vout 0 50u
+.tran 0.2n 2.025u uic
+.control
+save v(vdd) i(vdd) v(p1s) v(p2s) v(b1s) v(b2s) i(vp1) i(vp2) i(vb1) i(vb2) v(bst1) v(bst2) v(vout)
++ v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4)
++ v(xdut.xs1.g) v(xdut.xs2.g) v(xdut.xs3.g) v(xdut.xs4.g) v(xdut.xs5.g)
++ v(xdut.xs1.nw) v(xdut.xs2.nw) v(xdut.xs3.nw) v(xdut.xs4.nw) v(xdut.xs5.nw)
+run
+let tm0 = 1.025e-6
+let tm1 = 2.025e-6
+meas tran vol avg v(vout) from=$&tm0 to=$&tm1
+let vout_ol = vol
+print vout_ol
+let pw = -(v(vdd)*i(vdd) + v(p1s)*i(vp1) + v(p2s)*i(vp2) + v(b1s)*i(vb1) + v(b2s)*i(vb2))
+meas tran pin avg pw from=$&tm0 to=$&tm1
+let eff_core = 100*vol*50e-6/pin
+print eff_core
+let w1 = v(bst1) lt 0.5*v(vdd)
+let w2 = v(bst2) lt 0.5*v(vdd)
+let p1 = w1*(v(vdd)-v(xdut.xs1.g))
+let p2 = w2*(v(xdut.n1)-v(xdut.xs2.g))
+let p3 = w1*(v(xdut.n2)-v(xdut.xs3.g))
+let p4 = w2*(v(xdut.n3)-v(xdut.xs4.g))
+let p5 = w1*(v(xdut.n4)-v(xdut.xs5.g))
+meas tran iw1 integ w1 from=$&tm0 to=$&tm1
+meas tran iw2 integ w2 from=$&tm0 to=$&tm1
+meas tran ip1 integ p1 from=$&tm0 to=$&tm1
+meas tran ip2 integ p2 from=$&tm0 to=$&tm1
+meas tran ip3 integ p3 from=$&tm0 to=$&tm1
+meas tran ip4 integ p4 from=$&tm0 to=$&tm1
+meas tran ip5 integ p5 from=$&tm0 to=$&tm1
+let vgs_s1 = ip1/iw1
+let vgs_s2 = ip2/iw2
+let vgs_s3 = ip3/iw1
+let vgs_s4 = ip4/iw2
+let vgs_s5 = ip5/iw1
+print vgs_s1 vgs_s2 vgs_s3 vgs_s4 vgs_s5
+let hvs = max(max(abs(v(xdut.n1)-v(xdut.xs2.g)), abs(v(xdut.n2)-v(xdut.xs2.g))), max(abs(v(xdut.n3)-v(xdut.xs4.g)), abs(v(xdut.n4)-v(xdut.xs4.g))))
+let hvs = max(hvs, max(abs(v(vout)-v(xdut.xs5.g)), abs(v(xdut.n4)-v(xdut.xs5.g))))
+let hvs = max(hvs, max(abs(v(xdut.n2)-v(xdut.xs3.g)), abs(v(xdut.n3)-v(xdut.xs3.g))))
+let hvs = max(hvs, max(abs(v(vdd)-v(xdut.xs1.g)), abs(v(xdut.n1)-v(xdut.xs1.g))))
+meas tran hv_vmax max hvs from=$&tm0 to=$&tm1
+.endc
+.end

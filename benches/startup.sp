@@ -1,0 +1,39 @@
+startup: whole macro from EN rising, VOUT discharged, 50 uA into 200 pF
+* Every node starts at 0 V (uic). EN rises at 100 ns; the run lasts 15 us.
+* t_settle (us) is the last time, counted from EN rising, at which VOUT is
+* outside 2 % of its final mean (the mean of the last 2 us); settled is 1 only
+* if VOUT stays in that band over the last 3 us. Also prints the overshoot
+* above the final mean (V), the peak VOUT (V) and the worst hv and lv
+* device voltages over the whole start-up (design review DR3).
+.include benches/macro_sources.inc
+VRF vref_s 0 0.6
+VEN en_s 0 pwl(0 0 100n 0 101n {vdd})
+VT0 t0_s 0 0
+VT1 t1_s 0 0
+VT2 t2_s 0 0
+VT3 t3_s 0 {vdd}
+CL vout 0 200p
+IL vout 0 50u
+.tran 0.2n 15.025u uic
+.control
+save v(vout) v(vdd) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
++ v(xdut.xpc.xs1.g) v(xdut.xpc.xs2.g) v(xdut.xpc.xs3.g) v(xdut.xpc.xs4.g) v(xdut.xpc.xs5.g)
++ v(xdut.xpc.xs1.nw) v(xdut.xpc.xs2.nw) v(xdut.xpc.xs3.nw) v(xdut.xpc.xs4.nw) v(xdut.xpc.xs5.nw)
+run
+let ten = 100e-9
+meas tran vfinal avg v(vout) from=13.025e-6 to=15.025e-6
+meas tran vpeak max v(vout) from=$&ten to=15.025e-6
+let overshoot = vpeak - vfinal
+print overshoot
+* last time outside the band (needs no uniform time step)
+let outside = abs(v(vout) - vfinal) gt 0.02*vfinal
+let tlast = vecmax(time*outside)
+let t_settle = (tlast - ten)*1e6
+print t_settle
+let settled = tlast lt 12.025e-6
+print settled
+let tm0 = 100e-9
+let tm1 = 15.025e-6
+.include benches/stress.inc
+.endc
+.end

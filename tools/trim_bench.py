@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""The trim bench: untrimmed run, trim procedure, trimmed run.
+
+Run by signoff as a command bench, once for each corner, point and sample,
+with SIGNOFF_HEADER (the kit header of that point) and SIGNOFF_NETLIST (the
+cells) in the environment; it works in SIGNOFF_DIR. The specification
+(section The product) sets the code once at 1.2 V and 27 C at the corner's
+process, then holds it:
+
+1. the untrimmed run: the regulation deck at code 8, with the point's header
+   moved to 1.2 V and 27 C (same process, same mismatch sample);
+2. the trim procedure (tools/trim.py) picks the code from its vout_mean;
+3. the trimmed run: the same deck at that code, at the point's supply and
+   temperature.
+
+Prints vout_untrimmed (V), code, vout_mean (V) and error_pct (% of 3.0 V).
+Exits non-zero, with the reason on standard error, when a run fails or its
+output can't be read.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import trim  # noqa: E402  (the trim procedure, product code beside this file)
+
+DECK = ROOT / "benches" / "regulation.sp"
+TRIM_VDD = 1.2  # V, where the code is set
+TRIM_TEMP = 27  # C
+RUN_SECONDS = 1500  # a run that takes longer has hung
+
+
+class BenchError(RuntimeError):
+    """A run of the trim bench that failed; the message says why."""
+
+
+def at_trim_point(header: str, vdd: float = TRIM_VDD, temp: float = TRIM_TEMP) -> str:
+    """Return the kit header moved to the trim point: its one '.temp' line and
+    its one '.param vdd=' line replaced, everything else (process, mismatch
+    libraries, seed) kept."""
+    out, n_temp, n_vdd = [], 0, 0
+    for line in header.splitlines():
+        if re.match(r"^\s*\.temp\s", line, re.I):
+            line, n_temp = f".temp {temp:g}", n_temp + 1
+        elif re.match(r"^\s*\.param\s+vdd\s*=", line, re.I):
+            line, n_vdd = f".param vdd={vdd:g}", n_vdd + 1
+        out.append(line)
+    if n_temp != 1 or n_vdd != 1:
+        raise BenchError(
+            f"the header has {n_temp} '.temp' and {n_vdd} '.param vdd=' lines; one of each expected")
+    return "\n".join(out) + "\n"
+
+
+def code_sources(code: int) -> dict[str, str]:
+    """The trim pins' source lines for a code (T0 the LSB), as the deck names them."""
+    if not 0 <= code <= 15:
+        raise BenchError(f"code {code} is not a 4-bit code")
+    return {f"VT{b}": f"VT{b} t{b}_s 0 {'{vdd}' if code >> b & 1 else '0'}" for b in range(4)}
+
+
+def inline(path: Path, seen: tuple = ()) -> list[str]:
+    """The deck's lines with its project .include files written in place and
+    $PDK_ROOT expanded (as signoff does for a deck)."""
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        m = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.I)
+        if m:
+            target = Path(os.path.expandvars(m.group(1)))
+            if not target.is_absolute():
+                lines += inline(ROOT / target, seen + (path,))
+                continue
+            line = f".include {target}"
+        lines.append(line)
+    return lines
+
+
+def make_deck(header: str, netlist: str, code: int) -> str:
+    """The regulation deck at a code, behind the given header and cells."""
+    body = inline(DECK)
+    title, body = body[0], body[1:]
+    sources = code_sources(code)
+    found = set()
+    for i, line in enumerate(body):
+        name = line.split()[0] if line.split() else ""
+        if name in sources:
+            body[i] = sources[name]
+            found.add(name)
+    if found != set(sources):
+        raise BenchError(f"the deck lacks trim sources {sorted(set(sources) - found)}")
+    return "\n".join([f"trim: {title} at code {code}", header.rstrip(),
+                      f".include {netlist}"] + body) + "\n"
+
+
+def error_pct(vout: float, target: float = trim.V_TARGET) -> float:
+    """Output error in % of the target rail."""
+    return 100.0 * (vout - target) / target
+
+
+def run(deck: str, name: str, workdir: Path) -> float:
+    """Run one deck with ngspice in workdir and return its vout_mean."""
+    sp, log = workdir / f"{name}.sp", workdir / f"{name}.log"
+    sp.write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", sp.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=RUN_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran longer than {RUN_SECONDS} s") from None
+    log.write_text(proc.stdout + proc.stderr)
+    bad = [l for l in (proc.stdout + proc.stderr).splitlines()
+           if re.search(r"\berror\b|timestep too small|aborted", l, re.I)]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): "
+                         f"{bad[0] if bad else 'see ' + str(log)}")
+    try:
+        return trim.read_vout_mean(proc.stdout)
+    except trim.TrimError as err:
+        raise BenchError(f"{name}: {err}") from None
+
+
+def main() -> int:
+    try:
+        header_path = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        workdir = os.environ.get("SIGNOFF_DIR")
+        if not (header_path and netlist and workdir):
+            raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+        header = Path(header_path).read_text()
+        Path(netlist).read_text()  # must exist and be readable
+        workdir = Path(workdir)
+        v_untrimmed = run(make_deck(at_trim_point(header), netlist, trim.MID_CODE),
+                          "untrimmed", workdir)
+        code = trim.trim_code(v_untrimmed)
+        v_trimmed = run(make_deck(header, netlist, code), "trimmed", workdir)
+    except (BenchError, trim.TrimError, OSError) as err:
+        print(f"trim bench: error: {err}", file=sys.stderr)
+        return 1
+    print(f"vout_untrimmed = {v_untrimmed:.6g}")
+    print(f"code = {code}")
+    print(f"vout_mean = {v_trimmed:.6g}")
+    print(f"error_pct = {error_pct(v_trimmed):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+# Design notes
+
+Each design failure met while building gaterail: what failed, its cause, and the fix. Figures
+name the run that made them; all are schematic (no block is drawn yet).
+
+## Pump switch
+
+### 1. The switch gate did not land: |Vgs| of 0.95 V and 2.4 V open-loop at tt
+- Seen: first cut (transfer switch 30 um, gate-boost PMOS MB 2 um, boost cap 0.6 pF), pump core
+  alone with bench clocks and a 2 ns phase gap, 10 pF and 50 uA at tt: VOUT settled at 2.4 V and
+  every switch conducted with |Vgs| of about 0.95 V.
+- Cause: between the fall of OUT and the rise of IN (the phase gap) MB must pull the gate node
+  (boost cap plus switch gate, about 0.7 pF) down by about a volt. A 2 um hv PMOS with its body on
+  the still-high well delivers some 20 uA there, so the gate stayed 0.5 V above its landing point
+  and the boost started from too high.
+- Fix: MB 20 um. The gap that clkgen makes (3.0 ns at tt, 2.3 ns at ff_hot) is enough for it.
+
+### 2. The well floated during conduction
+- Seen: same bench; the switches' wells stayed near the last OUT high during conduction.
+- Cause: a cross-coupled pair with MW1's gate on OUT only conducts when IN - OUT exceeds |Vth|.
+  In conduction IN - OUT is the stage's step, 0.3 to 0.7 V, so neither device was on, the well
+  was left about 0.8 V above the source and the switch ran with that body effect.
+- Fix: MW1's gate is the boosted switch gate G, which sits k VDD below the landing point through
+  the window, so MW1 ties the well to IN while the switch conducts. Before the boost MW1 lets the
+  well fall only to G + |Vth|, which is above OUT, so no p+ junction is forward biased.
+
+### 3. The unboosted soft start moves no charge (second review, case 1)
+- Seen: pump core with bench clocks at tt, 200 pF and 50 uA from 0 V, BST1 and BST2 held high
+  for the first 3.2 us (64 cycles): VOUT went to -0.70 V under the load, then rose only once the
+  boost began. A diode-connected hv NMOS from VDD to N1, tried as a precharge path, did not help.
+- Cause: unboosted, S1's gate lands at max(N1 low, |Vth|) and its source is VDD, so |Vgs| stays
+  below VDD - |Vth| = 0.55 V; S2 to S5 land at IN low + |Vth| and their source rises by VDD, so
+  |Vgs| stays below VDD - |Vth| as well. At VDD < 2 |Vth| no switch turns on.
+- Fix: the boost is enabled with the clock gate (BOOSTEN = EN_sync). The stress the soft start was
+  meant to prevent was measured instead: boosting from VOUT = 0 V (pump core, bench clocks,
+  200 pF, 50 uA, 10 us) the worst hv |Vgs|, |Vgd| and |Vds| were 1.99 V at tt, 2.18 V at ff_hot
+  and 1.67 V at ss_cold, against the 3.3 V rating. The startup bench prints the worst hv device
+  voltage of the whole macro and holds it to 3.3 V at tt, ss_cold and ff_hot.
+
+### 4. Open-loop output at ss_cold far below 3.1 V (unmet, pending)
+- Seen: pump core with bench clocks at clkgen's timing, 10 pF and 50 uA: 3.52 V at tt, 4.29 V at
+  ff_hot, 1.48 V at ss_cold (pump bench). |Vgs| in the conduction windows is 1.0 to 1.3 V at tt
+  and 1.03 to 1.15 V at ss_cold, where the hv PMOS threshold is about 0.95 V.
+- Cause: the gate lands at max(OUT low, CTL low + |Vth|). With CTL = IN for S2 to S5 and the
+  stage's step below |Vth| at ss_cold, the landing is IN low + |Vth| (about 0.2 V above OUT low),
+  and the boost adds only k VDD = 0.9 V on top: |Vgs| = VDD + dV - |Vth| + k VDD is about 1.3 V
+  at the start of the window and 1.05 V in its middle. At 0 C the ss hv PMOS carries 3 to 5 uA/um
+  there, in saturation, so each 40 um switch moves its 2.6 pC per cycle only with a large drop,
+  and the stages collapse toward a low state.
+- Attempts recorded (pump core, bench clocks, ss_cold, 10 pF, 50 uA, 2 us from 0 V):
+  1. switch 30/40/60 um, MB 10 to 40 um, boost cap 0.6 to 1.35 pF, gap 3 to 7 ns: 1.47 to 2.35 V.
+  2. phase gap 3.0, 4.5 and 6.0 ns with clkgen's edges: 1.48, 1.47, 1.39 V.
+  Neither moves the landing limit. What would: a CTL that swings below IN low during the gap
+  (a level-shifted copy of IN per switch), or a boost swing above VDD; both are circuit work for
+  the next round, and a third recorded attempt.
+
+## Controller
+
+### 5. The controller made the macro too slow to simulate
+- Seen: the first controller (a 6-bit soft-start counter, flip-flops with enable muxes for the
+  trim: 39 cells, 658 transistors) ran at 5 to 6.5 s a clock cycle alone at tt; the whole macro
+  at 11 to 18 s a cycle (10-cycle runs).
+- Cause: every PSP device is evaluated at every time point whatever its activity (7 us a device
+  and iteration here); the controller was 80 % of the macro's devices.
+- Fix: no counter (see note 3), the trim held in four of the kit's latches, three flip-flops in
+  all: 12 cells, 198 transistors.
