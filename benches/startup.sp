@@ -20,20 +20,11 @@ save v(vout) v(vdd) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
 + v(xdut.xpc.xs1.g) v(xdut.xpc.xs2.g) v(xdut.xpc.xs3.g) v(xdut.xpc.xs4.g) v(xdut.xpc.xs5.g)
 + v(xdut.xpc.xs1.nw) v(xdut.xpc.xs2.nw) v(xdut.xpc.xs3.nw) v(xdut.xpc.xs4.nw) v(xdut.xpc.xs5.nw)
 run
-let ten = 100e-9
-meas tran vfinal avg v(vout) from=13.025e-6 to=15.025e-6
-meas tran vpeak max v(vout) from=$&ten to=15.025e-6
-let overshoot = vpeak - vfinal
-print overshoot
-* last time outside the band (needs no uniform time step)
-let outside = abs(v(vout) - vfinal) gt 0.02*vfinal
-let tlast = vecmax(time*outside)
-let t_settle = (tlast - ten)*1e6
-print t_settle
-let settled = tlast lt 12.025e-6
-print settled
-let tm0 = 100e-9
-let tm1 = 15.025e-6
+let t_en = 100e-9
+let t_end = 15.025e-6
+.include benches/settle.inc
+let tm0 = t_en
+let tm1 = t_end
 .include benches/stress.inc
 .endc
 .end
