@@ -51,6 +51,15 @@ def side(cap: float) -> float:
     return round((cap / CAP_DENSITY) ** 0.5, 2)
 
 
+def series(out, prefix: str, low: str, high: str, n: int, length: float) -> None:
+    """n equal rppd units in series from node low up to node high."""
+    prev = low
+    for k in range(n):
+        node = high if k == n - 1 else f"{prefix}{k}"
+        out(f"X{prefix}{k} {node} {prev} VSS rppd w=0.5u l={length:g}u")
+        prev = node
+
+
 def netlist() -> str:
     x = [tap_fraction(c) * R_TOTAL for c in range(16)]  # Ohm from VSS, tap c
     lines = []
@@ -67,11 +76,7 @@ def netlist() -> str:
     # bottom: VSS .. TAP15
     lb = unit_length(x[15] / N_BOTTOM)
     out(f"* bottom, VSS to tap 15: {N_BOTTOM} units of {unit_r(lb)/1e3:.2f} kOhm")
-    prev = "VSS"
-    for k in range(N_BOTTOM):
-        node = "TAP15" if k == N_BOTTOM - 1 else f"RB{k}"
-        out(f"XRB{k} {node} {prev} VSS rppd w=0.5u l={lb:g}u")
-        prev = node
+    series(out, "RB", "VSS", "TAP15", N_BOTTOM, lb)
     out("* tap segments, one unit each, tap c+1 to tap c")
     built = {15: N_BOTTOM * unit_r(lb)}
     for c in range(14, -1, -1):
@@ -81,11 +86,7 @@ def netlist() -> str:
     lt = unit_length((R_TOTAL - x[0]) / N_TOP)
     total = built[0] + N_TOP * unit_r(lt)
     out(f"* top, tap 0 to VOUT: {N_TOP} units of {unit_r(lt)/1e3:.2f} kOhm")
-    prev = "TAP0"
-    for k in range(N_TOP):
-        node = "VOUT" if k == N_TOP - 1 else f"RT{k}"
-        out(f"XRT{k} {node} {prev} VSS rppd w=0.5u l={lt:g}u")
-        prev = node
+    series(out, "RT", "TAP0", "VOUT", N_TOP, lt)
     worst = max(abs(built[c] / total / tap_fraction(c) - 1) for c in range(16))
     out(f"* With the 10 nm grid the taps lie within {worst*100:.3f} % of their fractions")
     out("* (by the unit law above, at tt).")

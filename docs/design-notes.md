@@ -63,4 +63,32 @@ name the run that made them; all are schematic (no block is drawn yet).
 - Cause: every PSP device is evaluated at every time point whatever its activity (7 us a device
   and iteration here); the controller was 80 % of the macro's devices.
 - Fix: no counter (see note 3), the trim held in four of the kit's latches, three flip-flops in
-  all: 12 cells, 198 transistors.
+  all: 12 cells, 208 transistors. The whole macro then ran its 40-cycle regulation
+  bench at tt in 247 s (6.2 s a cycle, with three other simulations on the machine), still
+  above the 1 s a cycle of design review DR4: about 420 PSP devices at some 300 time points
+  a cycle. What would reach 1 s: fewer clkgen devices (102) and a lighter comparator; the
+  controller is already at its least.
+
+## Benches
+
+### 6. The regulation bench reported a slow-cold output that was only the decap's droop
+- Seen: the first regulation bench at ss_cold printed vout_mean 2.82 V, ripple_pp 0.16 V and an
+  efficiency of 52 %, inside the function row's reach.
+- Cause: the bench starts from nodes precharged at 3.0 V; at ss_cold the pump cannot hold that
+  (open loop 1.30 V), so over the window the 200 pF decap only discharged into the load, and
+  the figures described that droop, not regulation (its stored energy counted as output power).
+- Fix: the bench prints regulating (1 when the comparator skipped a cycle in the last 10 of the
+  window) and prints vout_mean, ripple_pp, efficiency and idd only when regulating; at ss_cold
+  those rows now read "not measured" and stand in signoff/pending. Row regulation_in_loop holds
+  regulating at every corner.
+
+## Divider
+
+### 7. FB lags VOUT at ss_cold
+- Seen: divider bench, code 8, a 50 mV step of VOUT: FB's step one half period later is 0.5 %
+  short at tt, 0.06 % over at ff_hot and 34 % short at ss_cold.
+- Cause: FB carries the comparator's preamp gates (about 80 fF) and reaches its tap through four
+  transmission gates whose devices see only 0.48 to 0.6 V of gate drive at the 0.6 V taps at
+  ss_cold; the taps below tap 0 have no feed-forward of their own (about 200 kOhm Thevenin).
+- Tried: 4 um gates in place of 0.5 um ones: 14 % short at ss_cold, but 8 % short at tt, since
+  their junctions load the taps. Kept 0.5 um; the row divider_step stands in signoff/pending.
