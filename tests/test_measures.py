@@ -130,3 +130,18 @@ def test_deck_sets_the_code():
     assert "VT0 t0_s 0 0" in deck and "VT1 t1_s 0 0" in deck
     assert ".include /x/cells.spice" in deck
     assert ".include benches/" not in deck  # project includes are written in place
+
+
+def test_retry_only_on_a_time_step_failure():
+    assert trim_bench.timestep_failure(
+        "doAnalyses: TRAN:  Timestep too small; time = 6e-07, timestep = 2.5e-22")
+    assert not trim_bench.timestep_failure("Error: no such vector as vout")
+    assert not trim_bench.timestep_failure("")
+
+
+def test_tighter_sets_reltol_after_the_header_options():
+    deck = "* t\n.lib x mos_tt\n.option seed=1 method=gear\n.temp 27\nR1 a 0 1\n"
+    lines = trim_bench.tighter(deck).splitlines()
+    assert lines[lines.index(".option seed=1 method=gear") + 1] == ".option reltol=1e-4"
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.tighter("* no options\nR1 a 0 1\n")

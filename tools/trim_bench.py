@@ -16,6 +16,11 @@ process, then holds it:
 Prints vout_untrimmed (V), code, vout_mean (V) and error_pct (% of 3.0 V).
 Exits non-zero, with the reason on standard error, when a run fails or its
 output can't be read.
+
+A run that ngspice stops with "timestep too small" (SG13G2 MOS do so now and
+then at the sign-off's default tolerance) is run once more with reltol=1e-4,
+the same circuit at a tighter tolerance; the retry is said in the output as
+retries = N. Any other failure, or a second one, fails the bench.
 """
 
 from __future__ import annotations
@@ -104,7 +109,38 @@ def error_pct(vout: float, target: float = trim.V_TARGET) -> float:
     return 100.0 * (vout - target) / target
 
 
+def timestep_failure(output: str) -> bool:
+    """True when ngspice gave up on a time step (and on nothing else)."""
+    return bool(re.search(r"timestep too small", output, re.I))
+
+
+def tighter(deck: str) -> str:
+    """The deck with reltol=1e-4 set after its header's options."""
+    lines = deck.splitlines()
+    for i, line in enumerate(lines):
+        if re.match(r"^\s*\.options?\s", line, re.I):
+            lines.insert(i + 1, ".option reltol=1e-4")
+            return "\n".join(lines) + "\n"
+    raise BenchError("the deck has no .option line to follow")
+
+
+RETRIES = 0
+
+
 def run(deck: str, name: str, workdir: Path) -> float:
+    """Run one deck with ngspice in workdir and return its vout_mean; once
+    more at reltol=1e-4 if ngspice stopped on its time step."""
+    global RETRIES
+    try:
+        return run_once(deck, name, workdir)
+    except BenchError as err:
+        if not timestep_failure(str(err)):
+            raise
+    RETRIES += 1
+    return run_once(tighter(deck), name + "_reltol", workdir)
+
+
+def run_once(deck: str, name: str, workdir: Path) -> float:
     """Run one deck with ngspice in workdir and return its vout_mean."""
     sp, log = workdir / f"{name}.sp", workdir / f"{name}.log"
     sp.write_text(deck)
@@ -146,6 +182,7 @@ def main() -> int:
     print(f"code = {code}")
     print(f"vout_mean = {v_trimmed:.6g}")
     print(f"error_pct = {error_pct(v_trimmed):.4g}")
+    print(f"retries = {RETRIES}")
     return 0
 
 
