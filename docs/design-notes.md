@@ -69,6 +69,29 @@ name the run that made them; all are schematic (no block is drawn yet).
   a cycle. What would reach 1 s: fewer clkgen devices (102) and a lighter comparator; the
   controller is already at its least.
 
+## Comparator
+
+### 8. A plain StrongARM on FB and VREF decided wrongly
+- Seen: comparator bench at tt: about 20 mV of residue at the next decision and 30 mV of
+  differential error during it; wrong decisions at 10 mV.
+- Cause: the latch's input pair draws about 10 fC of common-mode charge at each edge, and its two
+  sources are far from equal (FB about 200 kOhm with 0.3 pF, VREF 10 kOhm with 2 pF).
+- Fix: a static NMOS preamp (about 3.3 uA, gain about 4) ahead of the latch. A sampled front end
+  (switches and 96 fF hold caps) was tried first and dropped: its floating gates were kicked by
+  about 110 mV.
+
+### 9. Decisions alternated at +-0.5 mV at ff_hot
+- Cause: the SR latch driven straight from the latch outputs loads them unequally, by its state.
+- Fix: two inverters a side between the StrongARM and the SR latch.
+
+### 10. FB spiked by 10 mV at each clock edge
+- Cause: the latch pair's charge reached FB through the preamp pair's Cgd.
+- Fix in this version: cascodes on the preamp pair and MOS charge cancellers on its outputs.
+  Kickback residue at the next decision is below 0.02 mV at the three corners (comparator bench).
+  A later version without cascodes, a larger load drop and a weak tail gave an offset sigma of
+  2.2 mV (16 mismatch samples at tt) against about 3.6 mV here; it met its block rows at the three
+  corners but has not been simulated in the macro yet.
+
 ## Benches
 
 ### 6. The regulation bench reported a slow-cold output that was only the decap's droop
