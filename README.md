@@ -8,9 +8,12 @@ comparator that skips pump cycles at the 20 MHz clock; a 4-bit trim selects one 
 taps. Every block is hand-written SPICE on the kit's devices; the controller is SystemVerilog,
 synthesised to the kit's standard cells and simulated as their transistors.
 
-This is a first cut: the whole macro as transistors, regulating at the typical corner. No block
-is drawn yet, the compact model and the controller's logic checks are not built, and the slow
-and cold corner misses its rows (see Results and signoff/pending).
+This is a first cut: the whole macro as transistors, regulating at the typical and the fast
+corners. It does not regulate at the lowest supply, 1.08 V (the slow and cold corner, and the
+1.08 V points of the trim rows at every process corner): the transfer switches' gate drive is
+too small there (docs/design-notes.md, note 4). No block is drawn yet, and the compact model and
+the controller's logic checks are not built. Everything not met or not built is listed in
+signoff/pending.
 
 ## Block diagram
 
@@ -45,14 +48,27 @@ and cold corner misses its rows (see Results and signoff/pending).
 ## Results
 
 All figures are on the schematic (no extraction yet), from `signoff sim signoff/gaterail.toml
-BENCH --corner CORNER` runs of the benches named, on this machine. RESULTS_TABLE
+BENCH --corner CORNER` runs and from the CI run of commit bdc912f (`bash .ci/run` on a clean
+clone: signoff run, 3999 s for the spec check).
+
+| row | limit | figure (corner) | bench |
+|---|---|---|---|
+| function_tt, mean output, code 8 | 2.85 to 3.15 V | 2.99 V (tt) | regulation |
+| ripple | 120 mV | 50 mV (tt), 63 mV (ff_hot); not regulating at ss_cold | regulation |
+| efficiency | 22 % | 34.4 % (tt), 38.5 % (ff_hot); not regulating at ss_cold | regulation |
+| supply current | 0.8 mA | 0.36 mA (tt) | regulation |
+| mean output after trim | 2.94 to 3.06 V | 2.984 to 3.003 V at 1.32 V and at ff_hot 100 C 1.08 V; no regulation at the other 1.08 V points | trim |
+| trim error, 8 mismatch samples, tt | +-2 % | -0.21 to +0.21 % after trim (-1.09 to +0.21 % before) | trim |
+| open loop, mean - 3 sigma, ss_cold | >= 0.1 V | -1.73 V (16 samples): unmet | headroom |
+| start-up, ss_cold | 25 us | not settled: unmet; 5.8 us at ff_hot, about 9 us at tt (longer runs) | startup |
+| worst hv voltage in start-up | 3.3 V | 3.08 V at ff_hot (15 us run) | startup |
 
 ## Sign-off
 
 `signoff` is a tool that this project needs: it is the project's sign-off, and CI runs
 `signoff run` on each configuration in signoff/. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Rows and parts not yet met or built are listed in signoff/pending
-with their reasons; while any stands there the verdict is SIGNOFF OPEN at best. VERDICT_LINE
+with their reasons; while any stands there the verdict is SIGNOFF OPEN at best. The CI run of commit bdc912f ended `SIGNOFF OPEN gaterail (not signed off)`.
 
 ## Commands
 
@@ -64,7 +80,17 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 
 ## Simulation speed
 
-SPEED_NOTE
+The regulation bench at tt simulates 40 clock cycles (2.025 us) of the whole macro; on this
+machine it took 247 s of wall time (6.2 s a cycle) with three other simulations running
+(`/usr/bin/time signoff sim signoff/gaterail.toml regulation --corner tt`, on the commit that
+first held the regulating flag). That is above the 1 s a cycle that design review DR4 planned
+for: the macro has about 420 PSP devices (controller 208 transistors, clkgen 102, divider 68,
+comparator 32, pump 20, clock buffer 8), the kit's PSP model costs about 7 us a device and Newton
+iteration here, and a cycle takes some 300 time points of 3 iterations each. The controller was
+cut from 658 to 208 transistors for this (design notes, note 5); fewer clkgen devices and a
+lighter comparator are what is left. The benches are kept short instead: 40 cycles a regulation
+run from precharged nodes, 40 a headroom run, 200 a start-up. A whole `signoff run` took
+about 70 minutes on this machine's 8 cores (the CI run of commit bdc912f), over the 30 minutes CI aims at.
 
 ## Documents
 
