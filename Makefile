@@ -1,7 +1,9 @@
 # gaterail build.
-#   make          synthesise the controller and write its SPICE subcircuit
+#   make          synthesise the controller and write its SPICE subcircuit;
+#                 draw the pump core (build/gds/pump_core.gds)
 #   make sim      the regulation bench at tt, through signoff, with its figures
-#   make test     the Python tests, then signoff run on each configuration
+#   make test     the Python tests, the own rule measures on the drawn core,
+#                 then signoff run on each configuration
 #   make pytest   the Python tests alone
 #   make clean    remove build/
 # Needs PDK_ROOT (the kit is $(PDK_ROOT)/ihp-sg13g2), yosys and python3.
@@ -17,10 +19,10 @@ CTRL_SP    = $(CTRL_DIR)/gaterail_ctrl.sp
 # The subcircuit's port order (supplies VDD VSS follow).
 CTRL_PORTS = clk en skip trim0 trim1 trim2 trim3 clkg t0 t1 t2 t3 boosten ready
 
-.PHONY: all ctrl sim test pytest signoff clean check-pdk
+.PHONY: all ctrl sim test pytest signoff clean check-pdk rules crossings
 .DELETE_ON_ERROR:
 
-all: ctrl
+all: ctrl build/gds/pump_core.gds
 
 ctrl: $(CTRL_SP)
 
@@ -36,6 +38,19 @@ $(CTRL_SP): $(CTRL_V) tools/ctrl_netlist.py | check-pdk
 	$(PYTHON) tools/ctrl_netlist.py --cells $(CELLSPICE) \
 	    --ports "$(CTRL_PORTS)" -o $@ $<
 
+# The drawn pump core: the kit's PCells placed by a KLayout script, which reads
+# the switch sizes from the netlist (build/ is not committed).
+KLAYOUT ?= klayout
+build/gds/pump_core.gds: layout/pump_core.py circuits/pump_core.sp | check-pdk
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz \
+	    -r layout/pump_core.py -rd out=$@ -rd sp=circuits/pump_core.sp
+
+# The project's own measures of two of the kit's rules (LU.b, wide-metal spacing)
+# on the drawn core; exits non-zero on a violation.
+rules: build/gds/pump_core.gds
+	$(PYTHON) tools/rules.py $<
+
 SIGNOFF ?= signoff
 CONFIGS  = $(wildcard signoff/*.toml)
 # signoff/NAME.limits.toml files are included by the configurations, not run.
@@ -49,10 +64,18 @@ pytest:
 
 # The project's tests, then the whole sign-off of each configuration. Its
 # last line is the verdict; only SIGNOFF PASS is signed off.
-test: ctrl pytest signoff
+test: ctrl pytest rules signoff
 
-signoff: ctrl
+signoff: ctrl build/gds/pump_core.gds
 	@set -e; for c in $(RUN_CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 clean:
 	rm -rf build
+
+# The crossings of the specification's ranges (slow and cold with fast
+# passives; fast and hot at low supply; fast and hot with slow passives):
+# each block's shortest bench once at each, outside CI; figures and misses
+# are recorded in doc/crossings.md.
+CROSSING_BENCHES = clkgen boost pump comparator divider
+crossings: ctrl
+	$(PYTHON) tools/crossings.py -o doc/crossings.md $(CROSSING_BENCHES)

@@ -3,8 +3,13 @@ headroom: open-loop output at 50 uA into 10 pF, skipping held off
 * decap is replaced by 10 pF (specification, section The product). Prints
 * vout_margin = mean VOUT - 3.0 V over 10 whole cycles after 1.5 us, and each
 * switch's |Vgs| (V) averaged over its conduction window (its BST low),
-* design review DR1.
+* design review DR1. vout_slope (V/us) shows that VOUT has settled in the
+* window: the mean of its second half less that of its first half, over the
+* 0.25 us between their centres (a few mV/us at most when settled).
 .include benches/macro_sources.inc
+* reltol 1e-4: at the default 1e-3 this bench stopped on "timestep too small"
+* (design notes, note 17)
+.option reltol=1e-4
 VRF vref_s 0 1.2
 VEN en_s 0 pwl(0 0 100n 0 101n {vdd})
 VT0 t0_s 0 0
@@ -13,18 +18,33 @@ VT2 t2_s 0 0
 VT3 t3_s 0 {vdd}
 CL vout 0 10p
 IL vout 0 50u
-.tran 0.2n 2.025u uic
+* 40 clock cycles; time step up to 0.5 ns, half a clock edge; between edges the
+* step follows the integration's truncation error (method gear)
+.tran 0.5n 2.025u 0 0.5n uic
 .control
 save v(vout) v(vdd) v(xdut.bst1) v(xdut.bst2) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
 + v(xdut.xpc.xs1.g) v(xdut.xpc.xs2.g) v(xdut.xpc.xs3.g) v(xdut.xpc.xs4.g) v(xdut.xpc.xs5.g)
 + v(xdut.xpc.xs1.nw) v(xdut.xpc.xs2.nw) v(xdut.xpc.xs3.nw) v(xdut.xpc.xs4.nw) v(xdut.xpc.xs5.nw)
++ v(xdut.bl1) v(xdut.bl2) v(xdut.su1) v(xdut.su2) v(xdut.xbst.cka) v(xdut.xbst.ckb)
++ v(xdut.xbst.ckx) v(xdut.xbst.bl1b) v(xdut.xbst.bl2b) v(xdut.xbst.enb) v(xdut.xbst.vb)
++ v(xdut.phi1) v(xdut.phi2) v(xdut.fb) v(vref)
++ v(xdut.xdv.tap0) v(xdut.xdv.tap1) v(xdut.xdv.tap2) v(xdut.xdv.tap3) v(xdut.xdv.tap4)
++ v(xdut.xdv.tap5) v(xdut.xdv.tap6) v(xdut.xdv.tap7) v(xdut.xdv.tap8) v(xdut.xdv.tap9)
++ v(xdut.xdv.tap10) v(xdut.xdv.tap11) v(xdut.xdv.tap12) v(xdut.xdv.tap13) v(xdut.xdv.tap14)
++ v(xdut.xdv.tap15) v(xdut.xdv.m0_0) v(xdut.xdv.m0_1) v(xdut.xdv.m0_2) v(xdut.xdv.m0_3)
++ v(xdut.xdv.m0_4) v(xdut.xdv.m0_5) v(xdut.xdv.m0_6) v(xdut.xdv.m0_7) v(xdut.xdv.m1_0)
++ v(xdut.xdv.m1_1) v(xdut.xdv.m1_2) v(xdut.xdv.m1_3) v(xdut.xdv.m2_0) v(xdut.xdv.m2_1)
 run
+let cycles = 40
+.include benches/profile.inc
 let tm0 = 1.525e-6
 let tm1 = 2.025e-6
 meas tran vmean avg v(vout) from=$&tm0 to=$&tm1
 let vout_margin = vmean - 3.0
 print vout_margin
+.include benches/slope.inc
 .include benches/stress.inc
+.include benches/lv_stress.inc
 * time-weighted means over the conduction windows (BST low)
 let w1 = v(xdut.bst1) lt 0.5*v(vdd)
 let w2 = v(xdut.bst2) lt 0.5*v(vdd)

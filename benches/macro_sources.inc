@@ -14,4 +14,14 @@ RT0 t0_s trim0 1k
 RT1 t1_s trim1 1k
 RT2 t2_s trim2 1k
 RT3 t3_s trim3 1k
+* The tile's wiring at each input pin, 50 fF: with a bare resistor into the
+* kit cells' gates these nodes have picosecond time constants, and the
+* macro benches stopped on "timestep too small" at them (design notes).
+CPCK ck 0 50f
+CPRF vref 0 50f
+CPEN en 0 50f
+CPT0 trim0 0 50f
+CPT1 trim1 0 50f
+CPT2 trim2 0 50f
+CPT3 trim3 0 50f
 XDUT vdd 0 ck vref en trim0 trim1 trim2 trim3 vout ready gaterail

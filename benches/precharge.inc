@@ -8,7 +8,10 @@
 * switch's well 0.3 V above the higher of its nodes and its gate at its OUT,
 * so no junction starts forward biased. The comparator's SR latch starts with
 * SKIP low; the controller's flip-flops are cleared by EN low, and its
-* latches are transparent then.
+* latches are transparent then. The boost rail VB and the doubler's top
+* plates start at VDD, as the precharge holds them while BOOSTEN is low (in
+* DC a top plate is otherwise held by no device: the operating point failed
+* at ss_cold without them).
 .ic v(vout)=3.0
 + v(xdut.xpc.n1)={vdd+0.06*(3-vdd)} v(xdut.xpc.n2)={vdd+0.39*(3-vdd)}
 + v(xdut.xpc.n3)={vdd+0.52*(3-vdd)} v(xdut.xpc.n4)={vdd+0.88*(3-vdd)}
@@ -19,3 +22,4 @@
 + v(xdut.xpc.xs3.g)={vdd+0.52*(3-vdd)} v(xdut.xpc.xs4.g)={vdd+0.88*(3-vdd)}
 + v(xdut.xpc.xs5.g)=3.0
 + v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vdd}
++ v(xdut.xbst.vb)={vdd} v(xdut.xbst.fa)={vdd} v(xdut.xbst.fb)={vdd}

@@ -1,19 +1,22 @@
 pump: pump core alone, open loop at 50 uA into 10 pF, bench clocks
 * The four phases come from pulse sources through 25 Ohm (about the output
-* resistance of clkgen's final stages) with clkgen's typical timing
+* resistance of clkgen's and the boost block's final stages). PHI1 and PHI2
+* swing 0..VDD; BST1 and BST2 swing 0..vb, the boost rail, set to 1.76 VDD:
+* 1.90 V at ss_cold, the least that the boost block's row boost_rail allows
+* there, so the core is judged at the rail's floor. Timing is clkgen's
 * (its bench at tt: BST-to-PHI 2.4 ns, gap 3.0 ns, guard 2.4 ns, 0.9 ns
 * edges). All nodes start at 0 V; the figures are taken over the last 20
 * cycles of 2 us. Prints vout_ol (V), each switch's |Vgs| averaged over its
 * conduction window (V, design review DR1), the worst hv device voltage (V)
 * and the core's efficiency from the phase sources and VDD (%).
-.param per=50n tr=0.9n
+.param per=50n tr=0.9n vb={1.76*vdd}
 VDD vdd 0 {vdd}
 * CLKG rising at 0: BST1 up 0.5, PHI2 down 2.9, PHI1 up 5.9, BST2 down 8.3 ns;
 * CLKG falling at 25 ns: the same with the numbers swapped.
-VB1 b1s 0 pulse(0 {vdd} 0.5n {tr} {tr} {33.3n-0.5n-tr} {per})
+VB1 b1s 0 pulse(0 {vb} 0.5n {tr} {tr} {33.3n-0.5n-tr} {per})
 VP2 p2s 0 pulse({vdd} 0 2.9n {tr} {tr} {30.9n-2.9n-tr} {per})
 VP1 p1s 0 pulse(0 {vdd} 5.9n {tr} {tr} {27.9n-5.9n-tr} {per})
-VB2 b2s 0 pulse({vdd} 0 8.3n {tr} {tr} {25.5n-8.3n-tr} {per})
+VB2 b2s 0 pulse({vb} 0 8.3n {tr} {tr} {25.5n-8.3n-tr} {per})
 RB1 b1s bst1 25
 RB2 b2s bst2 25
 RP1 p1s phi1 25
@@ -21,7 +24,7 @@ RP2 p2s phi2 25
 XDUT vdd 0 phi1 phi2 bst1 bst2 vout pump_core
 CL vout 0 10p
 IL vout 0 50u
-.tran 0.2n 2.025u uic
+.tran 1n 2.025u uic
 .control
 save v(vdd) i(vdd) v(p1s) v(p2s) v(b1s) v(b2s) i(vp1) i(vp2) i(vb1) i(vb2) v(bst1) v(bst2) v(vout)
 + v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4)

@@ -1,14 +1,19 @@
 regulation: whole macro in regulation, 50 uA into 200 pF, trim code 8
 * Steady-state bench (specification, section The product): the nodes start
-* precharged near regulation and the figures are taken over 30 whole clock
-* cycles after 0.5 us of settling. Prints regulating (1 when the comparator
-* skipped at least one cycle in the last 10 of the window, so the loop holds
-* VOUT, else 0) and, only when regulating, vout_mean (V), ripple_pp (V),
-* efficiency (%, output power into the load over all power from VDD) and
-* idd (mA): out of regulation the precharged decap only discharges and those
-* figures would describe its droop. Always prints vout_end (mean of the last
-* 10 cycles, V) and the worst hv and lv device voltages (V).
+* precharged near regulation and the figures are taken over whole limit
+* cycles of the skipping loop after 0.5 us of settling (benches/limit_cycle.inc:
+* from the first resume edge after 0.525 us to the last one in the run).
+* Prints regulating (1 when the comparator skipped at least one cycle in the
+* last 10 of the run, so the loop holds VOUT, else 0) and, only when
+* regulating, vout_mean (V), ripple_pp (V), efficiency (%, output power into
+* the load plus the decap's stored-energy change, over all power from VDD)
+* and idd (mA): out of regulation the precharged decap only discharges and
+* those figures would describe its droop. Always prints vout_end (mean of the
+* last 10 cycles, V) and the worst hv and lv device voltages (V).
 .include benches/macro_sources.inc
+* reltol 1e-4: at the default 1e-3 the operating point with the precharge
+* held failed at ss_cold (design notes, note 17)
+.option reltol=1e-4
 .include benches/precharge.inc
 VRF vref_s 0 0.6
 * EN rises after two clock cycles, so the controller captures the trim code
@@ -20,44 +25,52 @@ VT3 t3_s 0 {vdd}
 * The tile: its 200 pF decap and the 50 uA that its switches' gates draw
 CL vout 0 200p
 IL vout 0 50u
-.tran 0.2n 2.025u
+* 60 clock cycles: the limit cycles last several clock cycles, and 40 left
+* only 17 cycles between the first and the last resume edge after 0.525 us
+* (34 cycles in this run, regulation tt); time step up to 0.5 ns
+* (half a clock edge; between edges the step follows the truncation error)
+.tran 0.5n 3.025u 0 0.5n
 .control
+* only the measured nodes: VOUT, the supply, SKIP, the switches' nodes for
+* the hv stress, clkgen's outputs and the divider's tree for the lv stress
 save v(vout) v(vdd) i(vdd) v(xdut.skip) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
 + v(xdut.xpc.xs1.g) v(xdut.xpc.xs2.g) v(xdut.xpc.xs3.g) v(xdut.xpc.xs4.g) v(xdut.xpc.xs5.g)
 + v(xdut.xpc.xs1.nw) v(xdut.xpc.xs2.nw) v(xdut.xpc.xs3.nw) v(xdut.xpc.xs4.nw) v(xdut.xpc.xs5.nw)
++ v(xdut.bl1) v(xdut.bl2) v(xdut.su1) v(xdut.su2) v(xdut.xbst.cka) v(xdut.xbst.ckb)
++ v(xdut.xbst.ckx) v(xdut.xbst.bl1b) v(xdut.xbst.bl2b) v(xdut.xbst.enb) v(xdut.xbst.vb)
++ v(xdut.phi1) v(xdut.phi2) v(xdut.bst1) v(xdut.bst2) v(xdut.fb) v(vref)
++ v(xdut.xdv.tap0) v(xdut.xdv.tap1) v(xdut.xdv.tap2) v(xdut.xdv.tap3) v(xdut.xdv.tap4)
++ v(xdut.xdv.tap5) v(xdut.xdv.tap6) v(xdut.xdv.tap7) v(xdut.xdv.tap8) v(xdut.xdv.tap9)
++ v(xdut.xdv.tap10) v(xdut.xdv.tap11) v(xdut.xdv.tap12) v(xdut.xdv.tap13) v(xdut.xdv.tap14)
++ v(xdut.xdv.tap15) v(xdut.xdv.m0_0) v(xdut.xdv.m0_1) v(xdut.xdv.m0_2) v(xdut.xdv.m0_3)
++ v(xdut.xdv.m0_4) v(xdut.xdv.m0_5) v(xdut.xdv.m0_6) v(xdut.xdv.m0_7) v(xdut.xdv.m1_0)
++ v(xdut.xdv.m1_1) v(xdut.xdv.m1_2) v(xdut.xdv.m1_3) v(xdut.xdv.m2_0) v(xdut.xdv.m2_1)
 run
+* simulation cost of the run (time points, iterations, rejected steps)
+let cycles = 60
+.include benches/profile.inc
 * the stage nodes' means, which set the precharge (benches/precharge.inc)
-meas tran n1_mean avg v(xdut.xpc.n1) from=1.025e-6 to=2.025e-6
-meas tran n2_mean avg v(xdut.xpc.n2) from=1.025e-6 to=2.025e-6
-meas tran n3_mean avg v(xdut.xpc.n3) from=1.025e-6 to=2.025e-6
-meas tran n4_mean avg v(xdut.xpc.n4) from=1.025e-6 to=2.025e-6
-* 30 whole cycles of the 20 MHz clock
+meas tran n1_mean avg v(xdut.xpc.n1) from=2.025e-6 to=3.025e-6
+meas tran n2_mean avg v(xdut.xpc.n2) from=2.025e-6 to=3.025e-6
+meas tran n3_mean avg v(xdut.xpc.n3) from=2.025e-6 to=3.025e-6
+meas tran n4_mean avg v(xdut.xpc.n4) from=2.025e-6 to=3.025e-6
 let tm0 = 0.525e-6
-let tm1 = 2.025e-6
-meas tran vmean avg v(vout) from=$&tm0 to=$&tm1
-meas tran vend avg v(vout) from=1.525e-6 to=$&tm1
+let tm1 = 3.025e-6
+meas tran vend avg v(vout) from=2.525e-6 to=$&tm1
 let vout_end = vend
 print vout_end
-meas tran skip_max max v(xdut.skip) from=1.525e-6 to=$&tm1
+meas tran skip_max max v(xdut.skip) from=2.525e-6 to=$&tm1
 let regulating = skip_max gt 0.5*v(vdd)[0]
 print regulating
-meas tran vout_max max v(vout) from=$&tm0 to=$&tm1
-meas tran vout_min min v(vout) from=$&tm0 to=$&tm1
-let pin = -v(vdd)*i(vdd)
-meas tran pvdd avg pin from=$&tm0 to=$&tm1
-meas tran idd_a avg i(vdd) from=$&tm0 to=$&tm1
 if regulating
-  let vout_mean = vmean
-  print vout_mean
-  let ripple_pp = vout_max - vout_min
-  print ripple_pp
-  let idd = -idd_a*1e3
-  print idd
-  let efficiency = 100*vmean*50e-6/pvdd
-  print efficiency
+  let t_from = tm0
+  let cdecap = 200e-12
+  let iload = 50e-6
+.include benches/limit_cycle.inc
 else
-  echo "not in regulation: no cycle skipped in the last 10 of the window"
+  echo "not in regulation: no cycle skipped in the last 10 of the run"
 end
 .include benches/stress.inc
+.include benches/lv_stress.inc
 .endc
 .end

@@ -1,13 +1,21 @@
 startup: whole macro from EN rising, VOUT discharged, 50 uA into 200 pF
-* Every node starts at 0 V (uic). EN rises at 100 ns; the run lasts 10 us
-* (earlier, longer runs: about 9 us at tt, 5.8 us at ff_hot); a
-* t_settle above 7 us shows as settled = 0 here).
-* t_settle (us) is the last time, counted from EN rising, at which VOUT is
-* outside 2 % of its final mean (the mean of the last 2 us); settled is 1 only
-* if VOUT stays in that band over the last 3 us. Also prints the overshoot
-* above the final mean (V), the peak VOUT (V) and the worst hv and lv
-* device voltages over the whole start-up (design review DR3).
+* Every node starts at 0 V (uic). EN rises at 100 ns; the run lasts 28 us
+* (560 clock cycles): the 25 us limit from EN plus a final window of 2 us
+* and a margin. t_settle (us) is the last time, counted from EN rising, at
+* which VOUT is outside 2 % of the regulated output, the mean over the final
+* window, which counts only when the comparator skips cycles in it; settled
+* is 1 only if so and VOUT stays in the band over the whole final window;
+* else t_settle is the run's length, 28 us, a failing figure
+* (benches/settle.inc). Also prints the overshoot above the regulated mean
+* (V) and the worst hv and lv device voltages over the whole start-up
+* (design review DR3), the boost rail's least value once boosting (V, from
+* 1 us on), S5's largest |Vgs| and the largest oxide voltage of S5's
+* gate-boost PMOS, between its gate (N4) and the switch gate or VOUT
+* (design review DR14).
 .include benches/macro_sources.inc
+* reltol 1e-4: at the default 1e-3 this bench stopped on "timestep too small"
+* (design notes, note 17)
+.option reltol=1e-4
 VRF vref_s 0 0.6
 VEN en_s 0 pwl(0 0 100n 0 101n {vdd})
 VT0 t0_s 0 0
@@ -16,17 +24,37 @@ VT2 t2_s 0 0
 VT3 t3_s 0 {vdd}
 CL vout 0 200p
 IL vout 0 50u
-.tran 0.2n 10.025u uic
+* time step up to 0.5 ns, as the other macro benches
+.tran 0.5n 28u 0 0.5n uic
 .control
-save v(vout) v(vdd) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
+save v(vout) v(vdd) v(xdut.skip) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
 + v(xdut.xpc.xs1.g) v(xdut.xpc.xs2.g) v(xdut.xpc.xs3.g) v(xdut.xpc.xs4.g) v(xdut.xpc.xs5.g)
 + v(xdut.xpc.xs1.nw) v(xdut.xpc.xs2.nw) v(xdut.xpc.xs3.nw) v(xdut.xpc.xs4.nw) v(xdut.xpc.xs5.nw)
++ v(xdut.bl1) v(xdut.bl2) v(xdut.su1) v(xdut.su2) v(xdut.xbst.cka) v(xdut.xbst.ckb)
++ v(xdut.xbst.ckx) v(xdut.xbst.bl1b) v(xdut.xbst.bl2b) v(xdut.xbst.enb) v(xdut.xbst.vb)
++ v(xdut.phi1) v(xdut.phi2) v(xdut.bst1) v(xdut.bst2) v(xdut.fb) v(vref)
++ v(xdut.xdv.tap0) v(xdut.xdv.tap1) v(xdut.xdv.tap2) v(xdut.xdv.tap3) v(xdut.xdv.tap4)
++ v(xdut.xdv.tap5) v(xdut.xdv.tap6) v(xdut.xdv.tap7) v(xdut.xdv.tap8) v(xdut.xdv.tap9)
++ v(xdut.xdv.tap10) v(xdut.xdv.tap11) v(xdut.xdv.tap12) v(xdut.xdv.tap13) v(xdut.xdv.tap14)
++ v(xdut.xdv.tap15) v(xdut.xdv.m0_0) v(xdut.xdv.m0_1) v(xdut.xdv.m0_2) v(xdut.xdv.m0_3)
++ v(xdut.xdv.m0_4) v(xdut.xdv.m0_5) v(xdut.xdv.m0_6) v(xdut.xdv.m0_7) v(xdut.xdv.m1_0)
++ v(xdut.xdv.m1_1) v(xdut.xdv.m1_2) v(xdut.xdv.m1_3) v(xdut.xdv.m2_0) v(xdut.xdv.m2_1)
 run
+let cycles = 560
+.include benches/profile.inc
 let t_en = 100e-9
-let t_end = 10.025e-6
+let t_end = 28e-6
+let t_fin = 2e-6
 .include benches/settle.inc
 let tm0 = t_en
 let tm1 = t_end
 .include benches/stress.inc
+.include benches/lv_stress.inc
+* S5 in start-up (DR14): its |Vgs| and its gate-boost PMOS's oxide
+let vgs5 = max(v(xdut.xpc.n4)-v(xdut.xpc.xs5.g), v(vout)-v(xdut.xpc.xs5.g))
+meas tran vgs_s5_max max vgs5 from=$&tm0 to=$&tm1
+let vox5 = max(abs(v(xdut.xpc.n4)-v(xdut.xpc.xs5.g)), abs(v(xdut.xpc.n4)-v(vout)))
+meas tran vox_mb5_max max vox5 from=$&tm0 to=$&tm1
+meas tran vb_min_boosting min v(xdut.xbst.vb) from=1e-6 to=$&tm1
 .endc
 .end

@@ -9,6 +9,4 @@ let hv4 = max(max(abs(v(xdut.xpc.n3)-v(xdut.xpc.xs4.g)), abs(v(xdut.xpc.n4)-v(xd
 let hv5 = max(max(abs(v(xdut.xpc.n4)-v(xdut.xpc.xs5.g)), abs(v(vout)-v(xdut.xpc.xs5.g))), max(abs(v(xdut.xpc.n4)-v(vout)), abs(v(xdut.xpc.xs5.nw)-v(xdut.xpc.xs5.g))))
 let hvall = max(max(max(hv1, hv2), max(hv3, hv4)), hv5)
 meas tran hv_vmax max hvall from=$&tm0 to=$&tm1
-* lv devices sit between VDD and VSS (clkgen, comparator, controller, the
-* divider's tap tree below 0.3 V of FB): their worst is the supply's peak.
-meas tran lv_vmax max v(vdd) from=$&tm0 to=$&tm1
+* The lv devices' worst voltage is measured by benches/lv_stress.inc.

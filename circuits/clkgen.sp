@@ -1,15 +1,21 @@
 * clkgen: four-phase non-overlapping clock generator for the pump (sg13_lv only,
 * 1.2 V domain; every node lies between VDD and VSS)
 *
-* CLKG high: side 1 on: PHI1 high, BST2 low (S2 S4 conduct).
-* CLKG low : side 2 on: PHI2 high, BST1 low (S1 S3 S5 conduct); parked state.
+* CLKG high: side 1 on: PHI1 high, BL2 low (BST2 low: S2 S4 conduct).
+* CLKG low : side 2 on: PHI2 high, BL1 low (BST1 low: S1 S3 S5 conduct); parked.
+* BL1 and BL2 are the lv boost phases; the boost block (boost.sp) shifts them
+* to BST1 and BST2 on its rail VB and returns SU1 and SU2, high once BST1 and
+* BST2 are seen up at the switch-off level at their far ends (design review
+* DR13). The order below is that of BST at the pump, not of BL.
 * CLKG rising : BST1 up -> PHI2 down -> gap -> PHI1 up -> guard -> BST2 down.
 * CLKG falling: BST2 up -> PHI1 down -> gap -> PHI2 up -> guard -> BST1 down.
 *
 * Each side is one half of a cross-coupled NOR pair, x = NOR(clock, fb of the
 * other side), followed by its delay chain and drivers:
-*   turn-off: x falls -> BST up at once (NAND4, two inverters);
-*             PHI down only after the RC delay Dd (PHI input = x OR x delayed).
+*   turn-off: x falls -> BL up at once (NAND4, two inverters) -> BST up (boost
+*             block) -> SU high -> RC delay Dd -> PHI down (PHI input = x OR
+*             NOT(SU delayed)): PHI cannot fall before the switches are off,
+*             however slow the hv path is against the lv one.
 *   turn-on : the other side's PHI node sensed low, plus RC delay Df (fb)
 *             -> x rises -> PHI up (taper) -> this PHI node sensed high, plus
 *             RC delay Dg -> BST down.
@@ -22,12 +28,12 @@
 * stays below 12 ns at ss_cold with the heavy bench load.
 * BOOSTEN: a latch per side passes BOOSTEN only while that side is off, so a
 * BOOSTEN edge can only add or drop a whole BST window, never cut one short;
-* BOOSTEN also enters the NAND4 directly, so BOOSTEN low holds BST1 and BST2
-* high at once, whatever state the latches power up in.
-* Own current about 33 uA at tt, 20 MHz: 24 uA of it is the PHI finals' gate,
-* junction and crossover charge (sized by the 1.5 ns edge at ss_cold into
-* 16.5 pF), 4 uA the six RC delays, 2 uA the BST drivers.
-.subckt clkgen VDD VSS CLKG BOOSTEN PHI1 PHI2 BST1 BST2
+* BOOSTEN also enters the NAND4 directly, so BOOSTEN low holds BL1 and BL2
+* (and so BST1 and BST2) high at once, whatever state the latches power up in.
+* Own current about 31 uA at tt, 20 MHz (first cut, with lv BST drivers: 33
+* uA): 24 uA of it is the PHI finals' gate, junction and crossover charge
+* (sized by the 1.5 ns edge at ss_cold into 16.5 pF), 4 uA the six RC delays.
+.subckt clkgen VDD VSS CLKG BOOSTEN PHI1 PHI2 BL1 BL2 SU1 SU2
 
 * ---- clock input: CLKGB for side 1 (CLKG comes from sg13g2_lgcp_1: keep it light)
 XMIP CLKGB CLKG VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -39,17 +45,18 @@ XN1P1 n1s CLKGB VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XN1P2 x1 fb2 n1s VDD sg13_lv_pmos w=1.5u l=0.13u
 XN1N1 x1 CLKGB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XN1N2 x1 fb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* x1b: latch clock and the drive of Dd's resistor
+* x1b: latch clock
 XI1P x1b x1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XI1N x1b x1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* Dd (BST2 up -> PHI1 down): about 100 kOhm with its own distributed C and
-* 13.5 fF of MIM; 1.6 ns spacing at ff with the light load
-XRD1 x1b rd1 VSS rppd w=0.5u l=192u
+* Dd (BST2 sensed up -> PHI1 down): about 20 kOhm with its own distributed
+* C and 13.5 fF of MIM, the guard after the sense (0.5 ns at tt; the sense
+* itself waits for BST at the switch-off level)
+XRD1 SU2 rd1 VSS rppd w=0.5u l=40u
 XCD1 rd1 VSS cap_cmim w=3u l=3u
 CPD1 rd1 VSS 0.5f $ estimated wire load
 XD1P xd1 rd1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XD1N xd1 rd1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* pb1 = NOR(x1, xd1): PHI1 rises with x1 and falls Dd after it
+* pb1 = NOR(x1, xd1): PHI1 rises with x1 and falls Dd after SU2 rises
 XP1P1 p1s x1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XP1P2 pb1 xd1 p1s VDD sg13_lv_pmos w=1.5u l=0.13u
 XP1N1 pb1 x1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
@@ -83,7 +90,7 @@ XF1N fb1 rf1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * Dg sets the guard: 1.6 ns at ff with the light load
 XS1HP sh1 PHI1 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XS1HN sh1 PHI1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XRG1 sh1 rg1 VSS rppd w=0.5u l=130u
+XRG1 sh1 rg1 VSS rppd w=0.5u l=100u
 XCG1 rg1 VSS cap_cmim w=3u l=3u
 CPG1 rg1 VSS 0.5f $ estimated wire load
 XG1P hi1 rg1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -110,23 +117,22 @@ XB1N1 nb1 x1 b1s1 VSS sg13_lv_nmos w=1.5u l=0.13u
 XB1N2 b1s1 hi1 b1s2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XB1N3 b1s2 en1 b1s3 VSS sg13_lv_nmos w=1.5u l=0.13u
 XB1N4 b1s3 BOOSTEN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-* BST2 driver: two 0.6 pF boost-cap bottom plates (1.3 pF with wire):
-* 10-90 % in 1.5 ns at ss_cold, like the PHI edges
-XU1AP u1a nb1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XU1AN u1a nb1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XU1BP BST2 u1a VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XU1BN BST2 u1a VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* BL2 buffer: two inverters into the boost block's level shifter and doubler
+* inputs (about 30 fF with wire): sub-ns edges at ss_cold
+XU1AP u1a nb1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XU1AN u1a nb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XU1BP BL2 u1a VDD VDD sg13_lv_pmos w=3u l=0.13u
+XU1BN BL2 u1a VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * ===================== side 2: PHI2 and BST1 ==============================
-* the same as side 1, with CLKG for CLKGB and fb1 for fb2; only the BST1
-* driver differs (three boost caps)
+* the same as side 1, with CLKG for CLKGB, fb1 for fb2 and SU1 for SU2
 XN2P1 n2s CLKG VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XN2P2 x2 fb1 n2s VDD sg13_lv_pmos w=1.5u l=0.13u
 XN2N1 x2 CLKG VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XN2N2 x2 fb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI2P x2b x2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XI2N x2b x2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XRD2 x2b rd2 VSS rppd w=0.5u l=192u
+XRD2 SU1 rd2 VSS rppd w=0.5u l=40u
 XCD2 rd2 VSS cap_cmim w=3u l=3u
 CPD2 rd2 VSS 0.5f $ estimated wire load
 XD2P xd2 rd2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -153,7 +159,7 @@ XF2P fb2 rf2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XF2N fb2 rf2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XS2HP sh2 PHI2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XS2HN sh2 PHI2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XRG2 sh2 rg2 VSS rppd w=0.5u l=130u
+XRG2 sh2 rg2 VSS rppd w=0.5u l=100u
 XCG2 rg2 VSS cap_cmim w=3u l=3u
 CPG2 rg2 VSS 0.5f $ estimated wire load
 XG2P hi2 rg2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -176,10 +182,9 @@ XB2N1 nb2 x2 b2s1 VSS sg13_lv_nmos w=1.5u l=0.13u
 XB2N2 b2s1 hi2 b2s2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XB2N3 b2s2 en2 b2s3 VSS sg13_lv_nmos w=1.5u l=0.13u
 XB2N4 b2s3 BOOSTEN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-* BST1 driver: three 0.6 pF boost-cap bottom plates (1.9 pF with wire):
-* 10-90 % in 1.5 ns at ss_cold
-XU2AP u2a nb2 VDD VDD sg13_lv_pmos w=3u l=0.13u
-XU2AN u2a nb2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XU2BP BST1 u2a VDD VDD sg13_lv_pmos w=14u l=0.13u ng=2
-XU2BN BST1 u2a VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+* BL1 buffer: as BL2
+XU2AP u2a nb2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XU2AN u2a nb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XU2BP BL1 u2a VDD VDD sg13_lv_pmos w=3u l=0.13u
+XU2BN BL1 u2a VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 .ends clkgen

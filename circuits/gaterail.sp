@@ -1,6 +1,6 @@
 * gaterail: trimmed 3.0 V gate rail from the 1.2 V core supply, top level,
-* hand-written. Instantiates the leaf blocks (clkgen, pump_core, divider,
-* comparator: each in its own file, listed as cells in the sign-off
+* hand-written. Instantiates the leaf blocks (clkgen, boost, pump_core,
+* divider, comparator: each in its own file, listed as cells in the sign-off
 * configuration) and the controller gaterail_ctrl, which is synthesised from
 * rtl/gaterail_ctrl.sv to the kit's standard cells at build time
 * (build/ctrl/gaterail_ctrl.sp, included by the benches).
@@ -16,8 +16,11 @@ XCKB2 CLKB CLKI VDD VSS sg13g2_buf_4
 * trim capture and hold, boost enable, READY.
 XCTL CLKB EN SKIP TRIM0 TRIM1 TRIM2 TRIM3 CLKG T0 T1 T2 T3 BOOSTEN READY
 + VDD VSS gaterail_ctrl
-* Four-phase clock generator and the pump core.
-XCG VDD VSS CLKG BOOSTEN PHI1 PHI2 BST1 BST2 clkgen
+* Four-phase clock generator, the boost block (rail VB of about 2 VDD, BST1
+* and BST2 on it, and their far-end senses SU1 and SU2; VB precharged to VDD
+* while BOOSTEN is low, design review DR15) and the pump core.
+XCG VDD VSS CLKG BOOSTEN PHI1 PHI2 BL1 BL2 SU1 SU2 clkgen
+XBST VDD VSS BOOSTEN CLKG BL1 BL2 BST1 BST2 SU1 SU2 boost
 XPC VDD VSS PHI1 PHI2 BST1 BST2 VOUT pump_core
 * Divider with the trim tap tree, and the comparator (SKIP = 1 when FB > VREF).
 XDV VOUT FB T0 T1 T2 T3 VDD VSS divider

@@ -26,23 +26,12 @@ XC4A N4 PHI2 cap_cmim w=36.4u l=36.4u
 XC4B N4 PHI2 cap_cmim w=36.4u l=36.4u
 XC4C N4 PHI2 cap_cmim w=36.4u l=36.4u
 XC4D N4 PHI2 cap_cmim w=36.4u l=36.4u
-* Transfer switches (IN OUT BST CTL VSS)
-XS1 VDD N1 BST1 PHI2 VSS pump_switch
-XS2 N1 N2 BST2 N1 VSS pump_switch
-XS3 N2 N3 BST1 N2 VSS pump_switch
-XS4 N3 N4 BST2 N3 VSS pump_switch
-XS5 N4 VOUT BST1 N4 VSS pump_switch
-* Estimated wire loads until the core is drawn (the kit's cap_cmim has no
-* parasitics). Bottom plate (Metal5 over substrate) about 0.6 % of C on the
-* clock side; top-plate wiring and switch junctions about 60 fF a node.
-CB1 PHI1 VSS 96f
-CB2 PHI2 VSS 96f
-CT1 N1 VSS 60f
-CT2 N2 VSS 60f
-CT3 N3 VSS 60f
-CT4 N4 VSS 60f
-CT5 VOUT VSS 60f
-* boost caps' bottom plates: three on BST1, two on BST2
-CBB1 BST1 VSS 12f
-CBB2 BST2 VSS 8f
+* Transfer switches (IN OUT BST CTL VSS; sizes: pump_switch's header). S5
+* has its own, smaller boost ratio on a wider switch (design review DR14).
+* Drawn by layout/pump_core.py, which reads these sizes.
+XS1 VDD N1 BST1 PHI2 VSS pump_switch ws=24u wb=12u cb=18u
+XS2 N1 N2 BST2 N1 VSS pump_switch ws=24u wb=12u cb=18u
+XS3 N2 N3 BST1 N2 VSS pump_switch ws=24u wb=12u cb=18u
+XS4 N3 N4 BST2 N3 VSS pump_switch ws=24u wb=12u cb=18u
+XS5 N4 VOUT BST1 N4 VSS pump_switch ws=32u wb=16u cb=13u
 .ends pump_core

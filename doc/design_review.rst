@@ -1,20 +1,87 @@
-Second review of the plan
-=========================
+Review table
+============
 
-Cases found by reading the plan, each checked by the shortest run that shows it.
+The findings of the design reviews of the plan (the design review, first round DR1 to DR4,
+the second review's case 1, and the review of the revised gate drive DR12 to DR16), each with
+its failing case, severity, the fix or the reason for none, and the test or run that shows it.
+Figures name their run and say whether the pump core in it was schematic or extracted; rows
+of the sign-off (signoff/gaterail.toml) are named where they hold a finding in CI.
 
-Case 1: the unboosted soft start moves no charge
-------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 8 26 34
 
-The plan held BST1 and BST2 high for 64 cycles after enable. With BST high, S1's gate lands at
-no less than \|Vth\| while its source is VDD, and S2 to S5's gates land at IN low + \|Vth\|, so
-no switch reaches its threshold while VDD is below 2 \|Vth\|. The case held: in the pump bench
-at tt (bench clocks, 200 pF, 50 uA, from 0 V) VOUT fell to -0.70 V during the 64 unboosted
-cycles. A precharge diode from VDD to N1 did not help, since S2 to S5 stay off as well.
-
-What was done: the boost is enabled with the clock gate, and the stress that the soft start was
-to prevent was measured instead of assumed: boosting from 0 V, the worst hv device voltage of the
-pump core was 1.99 V at tt, 2.18 V at ff_hot and 1.67 V at ss_cold (pump core, bench clocks,
-10 us). The startup bench of the whole macro prints the worst hv device voltage over the whole
-start-up and the project's row startup_hv_stress holds it to 3.3 V at tt, ss_cold and ff_hot.
-See the design notes, note 3.
+   * - finding
+     - failing case
+     - severity
+     - fix or reason
+     - test or run that shows it
+   * - DR1
+     - S1 never turns on: its gate-boost PMOS had its gate at IN = VDD, so S1's gate lands at
+       VDD + \|Vth\| and \|Vgs\| stays near 0.1 V at ss_cold.
+     - serious
+     - pump_switch has the CTL port: PHI2 for S1, IN for S2 to S5.
+     - headroom and pump benches print each switch's averaged \|Vgs\| in its window; rows
+       s1_conduction_vgs (0.9 V, tt and ss_cold) and switch_vgs_s1 (1.5 V, ss_cold). Pump bench
+       on the extracted core: S1 2.04 V at tt.
+   * - DR2
+     - The compact model omits the drivers, fixed currents and divider: it reads about 5 points
+       high.
+     - serious
+     - the model adds those terms, measured by block runs.
+     - not built yet: the compact model stands in signoff/pending (compact_model).
+   * - DR3
+     - Gate-oxide overstress of S2 to S4 at power-up, about 3.9 V at ff_hot.
+     - serious
+     - the soft start of the plan was dropped (second review, case 1); the stress is measured.
+     - startup bench prints hv_vmax over the whole start-up from 0 V; row startup_hv_stress
+       (3.3 V at tt, ss_cold, ff_hot).
+   * - DR4
+     - CI time: thousands of whole-macro cycles at several seconds each.
+     - serious
+     - the controller was cut to 12 cells; see DR16 for the rest.
+     - README, section Simulation speed, and CI's wall time there.
+   * - second review, case 1
+     - The unboosted soft start moves no charge: VOUT fell to -0.70 V in 64 cycles (pump
+       bench, tt).
+     - serious
+     - the boost starts with the clock gate (BOOSTEN = EN_sync).
+     - row startup_hv_stress; design notes, note 3.
+   * - DR12
+     - A doubler sized for ripple sags under the BST load: VB of 1.6 V at ss_cold.
+     - serious
+     - flying caps sized from the load: 4.7 pF each, 7 pF reservoir (design notes, note 15).
+     - boost bench on the extracted pump core: vb_min 1.94 V at ss_cold, 2.15 V at tt, 2.33 V
+       at ff_hot; row boost_rail (1.9 V, every corner); headroom's vout_margin (row open_loop).
+   * - DR13
+     - PHI could fall before the switches are off: an lv sense trips long before BST reaches
+       the switch-off level.
+     - serious
+     - each BST line is sensed by an hv inverter on VB (strong PMOS of the switches' type)
+       shifted down to VDD; clkgen waits for it, then a guard delay, before PHI falls.
+     - clkgen bench, which drives the boost block and takes BST at 75 % of VB at the pump's
+       boost-cap pins, resume edge included: row clkgen_spacing (1.5 ns, every corner):
+       2.34 ns at tt, 3.88 ns at ss_cold, 1.64 ns at ff_hot (schematic); the boost bench prints
+       the BST level at which SU rises (about 0.99 VB).
+   * - DR14
+     - S5's gate oxide at about 3.6 V in start-up at ff_hot (k VB with k = 0.8 on a VOUT that
+       no clock moves).
+     - serious
+     - S5 has its own boost cap, k about 0.6, and a wider switch (32 um).
+     - startup bench prints vgs_s5_max and vox_mb5_max (S5's gate-boost PMOS) at every
+       corner; both are inside hv_vmax, held to 3.3 V by row startup_hv_stress.
+   * - DR15
+     - Start-up from a discharged boost rail deadlocks: no BST edge can rise with VB at 0.
+     - serious
+     - VB is precharged to VDD while BOOSTEN is low (hv PMOS, its gate pulled to VSS by an hv
+       NMOS, its well on max(VDD, VB)); the doubler runs on CLKG, not on the BST sequence
+       (design notes, note 13).
+     - startup bench from every node at 0 V (VB included) at every corner: row startup
+       (ss_cold) and startup_hv_stress; it prints vb_min_boosting.
+   * - DR16
+     - CI time from the measured cost: 6.2 s a cycle, 100 minutes for the locked rows.
+     - serious
+     - time step capped at 0.5 ns instead of 0.2 ns, only measured nodes saved; klu and looser
+       tolerances were tried and dropped (design notes, note 17). 2 s a cycle is not reached.
+     - README, section Simulation speed: the regulation bench's time points a cycle (printed by
+       each macro bench as points_per_cycle), seconds a cycle and CI's wall time.

@@ -82,6 +82,13 @@ module gaterail_ctrl (
   end
 
   // ----------------------------------------------------------------- boost
+  // boosten also ends the boost rail's precharge: while it is low the boost
+  // block holds VB at VDD and clkgen holds BST1 and BST2 high (design review
+  // DR15). It rises at the edge where en_sync does, and the first BST edge
+  // comes at the next rising clk edge at the earliest (the clock gate's latch
+  // takes GATE while clk is low, and clkgen passes boosten to a side only
+  // while that side is off), so the precharge is released half a period or
+  // more before the doubler and the BST drivers draw on VB.
   // The boost is enabled with the clock gate. The plan's 64-cycle unboosted
   // soft start moves no charge: with BST held high S1's gate lands at |Vth|
   // or above and S2 to S5's at IN low + |Vth|, so no switch reaches its

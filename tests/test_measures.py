@@ -1,6 +1,6 @@
-"""Tests of the benches' own measures (benches/stress.inc, benches/settle.inc)
-and of the trim bench's helpers (tools/trim_bench.py), on signals with known
-answers."""
+"""Tests of the benches' own measures (benches/stress.inc, lv_stress.inc,
+settle.inc, limit_cycle.inc) and of the trim bench's helpers
+(tools/trim_bench.py), on signals with known answers."""
 
 import importlib.util
 import re
@@ -47,7 +47,6 @@ def test_stress_picks_the_worst(tmp_path, g1, nw5, worst):
     out = run_case(tmp_path, "stress_known.sp", {
         "WORST_G1": g1, "WORST_NW5": nw5, "STRESS_INC": ROOT / "benches" / "stress.inc"})
     assert figure(out, "hv_vmax") == pytest.approx(worst, abs=1e-3)
-    assert figure(out, "lv_vmax") == pytest.approx(1.2, abs=1e-3)
 
 
 def test_stress_missing_node_gives_no_figure(tmp_path):
@@ -64,9 +63,46 @@ def test_stress_missing_node_gives_no_figure(tmp_path):
     assert not re.search(r"^hv_vmax\s*=\s*[-+0-9.]", out, re.M)
 
 
-# --- settle.inc: the last time outside the band ------------------------------
+# --- lv_stress.inc: the worst lv node, to VSS or to VDD ---------------------
+def run_lv(tmp_path, phi1, tap0, text=None):
+    text = text or (CASES / "lv_stress_known.sp").read_text()
+    deck = tmp_path / "lv.sp"
+    deck.write_text(text.replace("LV_PHI1", str(phi1)).replace("LV_TAP0", str(tap0)).replace(
+        "LV_STRESS_INC", str(ROOT / "benches" / "lv_stress.inc")))
+    proc = subprocess.run([NGSPICE, "-b", deck.name], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    return proc.stdout + proc.stderr
+
+
+# PHI1 at -0.3 V: 1.2 - (-0.3) = 1.5 V to VDD; TAP0 at 1.4 V: 1.4 V to VSS.
+# Both orders, so the measure must pick the larger wherever it sits; with both
+# nodes inside the rails the figure is VDD itself.
+@pytest.mark.parametrize("phi1, tap0, worst", [
+    (-0.3, 1.4, 1.5), (-0.1, 1.45, 1.45), (0.0, 0.62, 1.2)])
+def test_lv_stress_picks_the_worst(tmp_path, phi1, tap0, worst):
+    assert figure(run_lv(tmp_path, phi1, tap0), "lv_vmax") == pytest.approx(worst, abs=1e-3)
+
+
+def test_lv_stress_missing_node_gives_no_figure(tmp_path):
+    # a circuit without one of the listed nodes (M1_2 renamed): an error, no figure
+    text = (CASES / "lv_stress_known.sp").read_text().replace("VM12 m1_2 0", "VM12 m1_2x 0")
+    out = run_lv(tmp_path, -0.3, 1.4, text)
+    assert re.search(r"error", out, re.I)
+    assert not re.search(r"^lv_vmax\s*=\s*[-+0-9.]", out, re.M)
+
+
+# --- settle.inc: the last time outside the band of the regulated output -----
+SKIP_IN_FINAL = "pulse(0 1.2 4u 1n 1n 49n 400n)"  # SKIP pulses from 4 us to the end
+VOUT_KNOWN = "pwl(0 0 4u 3.0 6.9u 3.0 6.95u 3.1 7.05u 3.1 7.1u 3.0 15u 3.0)"
+
+
+def run_settle(tmp_path, vout=VOUT_KNOWN, skip=SKIP_IN_FINAL):
+    return run_case(tmp_path, "settle_known.sp", {
+        "SETTLE_INC": ROOT / "benches" / "settle.inc", "VOUT_WAVE": vout, "SKIP_WAVE": skip})
+
+
 def test_settle_known_answer(tmp_path):
-    out = run_case(tmp_path, "settle_known.sp", {"SETTLE_INC": ROOT / "benches" / "settle.inc"})
+    out = run_settle(tmp_path)
     # VOUT last leaves the band (3.06 V) at 7.07 us, on its way down from the
     # excursion; less EN at 0.1 us, and up to one 10 ns sample early. A swapped
     # edge (the first entry into the band, 3.92 us) or a factor of 2 is far off
@@ -75,16 +111,97 @@ def test_settle_known_answer(tmp_path):
     assert figure(out, "settled") == 1
 
 
-def test_settle_not_settled(tmp_path):
-    # the excursion moved into the last 3 us: settled must be 0
-    text = (CASES / "settle_known.sp").read_text().replace(
-        "6.9u 3.0 6.95u 3.1 7.05u 3.1 7.1u 3.0", "12.9u 3.0 12.95u 3.1 13.05u 3.1 13.1u 3.0")
-    case = tmp_path / "settle_late.sp"
-    case.write_text(text.replace("SETTLE_INC", str(ROOT / "benches" / "settle.inc")))
-    out = subprocess.run([NGSPICE, "-b", case.name], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=120).stdout
+def test_settle_late_excursion_fails(tmp_path):
+    # the excursion moved into the final window (13 to 15 us): not settled, and
+    # t_settle is the run's length, 15 us, more than any measured time
+    out = run_settle(tmp_path, VOUT_KNOWN.replace(
+        "6.9u 3.0 6.95u 3.1 7.05u 3.1 7.1u 3.0", "12.9u 3.0 13.5u 3.1 13.6u 3.1 13.7u 3.0"))
     assert figure(out, "settled") == 0
-    assert figure(out, "t_settle") == pytest.approx(12.965, abs=0.015)
+    assert figure(out, "t_settle") == pytest.approx(15.0, abs=1e-6)
+
+
+def test_settle_never_settling_output_fails(tmp_path):
+    # VOUT still rising at the end (3.0 V only at 15 us), SKIP never high: the
+    # old measure called its last 2 us "final" and passed; now t_settle = 15 us
+    out = run_settle(tmp_path, "pwl(0 0 15u 3.0)", "0")
+    assert figure(out, "settled") == 0
+    assert figure(out, "t_settle") == pytest.approx(15.0, abs=1e-6)
+
+
+def test_settle_flat_output_without_regulation_fails(tmp_path):
+    # VOUT flat at 3.0 V from 4 us but the comparator never skips: the output
+    # sits where it stopped rising, not regulated, so no pass
+    out = run_settle(tmp_path, "pwl(0 0 4u 3.0 15u 3.0)", "0")
+    assert figure(out, "settled") == 0
+    assert figure(out, "t_settle") == pytest.approx(15.0, abs=1e-6)
+
+
+def test_settle_skip_only_before_the_final_window_fails(tmp_path):
+    # SKIP pulses only up to 12 us: no regulation shown in the final window
+    out = run_settle(tmp_path, skip="pwl(0 0 11u 0 11.001u 1.2 11.05u 1.2 11.051u 0)")
+    assert figure(out, "settled") == 0
+    assert figure(out, "t_settle") == pytest.approx(15.0, abs=1e-6)
+
+
+def test_settle_missing_skip_gives_no_figure(tmp_path):
+    text = (CASES / "settle_known.sp").read_text().replace(
+        "VS skip 0", "VS skipx 0").replace("RS skip 0", "RS skipx 0")
+    case = tmp_path / "settle_noskip.sp"
+    case.write_text(text.replace("SETTLE_INC", str(ROOT / "benches" / "settle.inc")).replace(
+        "VOUT_WAVE", VOUT_KNOWN).replace("SKIP_WAVE", SKIP_IN_FINAL))
+    out = subprocess.run([NGSPICE, "-b", case.name], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    text = out.stdout + out.stderr
+    assert re.search(r"error", text, re.I)
+    assert not re.search(r"^t_settle\s*=\s*[-+0-9.]", text, re.M)
+
+
+# --- limit_cycle.inc: whole limit cycles and the decap's stored energy -------
+SKIP_PATTERN = "pulse(0 1.2 55n 1n 1n 149n 400n)"  # falls at 0.2055 + k 0.4 us
+
+
+def run_lc(tmp_path, skip=SKIP_PATTERN, text=None):
+    text = text or (CASES / "limit_cycle_known.sp").read_text()
+    deck = tmp_path / "lc.sp"
+    deck.write_text(text.replace("SKIP_WAVE", skip).replace(
+        "LIMIT_CYCLE_INC", str(ROOT / "benches" / "limit_cycle.inc")))
+    proc = subprocess.run([NGSPICE, "-b", deck.name], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    return proc.stdout + proc.stderr
+
+
+def test_limit_cycle_known_answer(tmp_path):
+    # worked by hand in tests/cases/limit_cycle_known.sp; the window starts and
+    # ends at the 1 ns edges' midpoints (0.2055 and 1.4055 us), which moves
+    # VOUT by 67 uV at each end. Rising edges as the window (0.4555 to 1.2555
+    # us) would give vout_mean 2.957 V; no stored energy 30.77 %, its sign
+    # swapped 22.56 %, twice it 47.2 %
+    out = run_lc(tmp_path)
+    assert figure(out, "lc_w") == pytest.approx(1.2e-6, rel=1e-3)
+    assert figure(out, "vout_mean") == pytest.approx(2.95370, abs=2e-4)
+    assert figure(out, "ripple_pp") == pytest.approx(0.08, abs=1e-3)
+    assert figure(out, "idd") == pytest.approx(0.4, rel=1e-4)
+    assert figure(out, "efficiency") == pytest.approx(38.972, abs=0.02)
+
+
+@pytest.mark.parametrize("skip", [
+    "pulse(0 1.2 55n 1n 1n 149n 10u)",  # one resume edge only
+    "0",                                # SKIP never high
+    "1.2",                              # SKIP stuck high
+])
+def test_limit_cycle_fewer_than_two_resume_edges_gives_no_figure(tmp_path, skip):
+    out = run_lc(tmp_path, skip)
+    assert re.search(r"error", out, re.I)
+    for name in ("vout_mean", "ripple_pp", "idd", "efficiency"):
+        assert not re.search(rf"^{name}\s*=\s*[-+0-9.]", out, re.M)
+
+
+def test_limit_cycle_missing_skip_node_gives_no_figure(tmp_path):
+    text = (CASES / "limit_cycle_known.sp").read_text().replace(
+        "VS skip 0", "VS skipx 0").replace("RS skip 0", "RS skipx 0")
+    out = run_lc(tmp_path, text=text)
+    assert re.search(r"error", out, re.I)
+    assert not re.search(r"^efficiency\s*=\s*[-+0-9.]", out, re.M)
 
 
 # --- trim bench helpers -------------------------------------------------------
@@ -145,3 +262,89 @@ def test_tighter_sets_reltol_after_the_header_options():
     assert lines[lines.index(".option seed=1 method=gear") + 1] == ".option reltol=1e-4"
     with pytest.raises(trim_bench.BenchError):
         trim_bench.tighter("* no options\nR1 a 0 1\n")
+
+
+# --- trim bench: the retry count comes back from run() ------------------------
+def fake_run_once(outcomes):
+    """A stand-in for run_once: each call takes the next outcome, a vout_mean
+    or an error message to raise; returns it and the names it was called with."""
+    calls = []
+
+    def run_once(deck, name, workdir):
+        calls.append(name)
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, str):
+            raise trim_bench.BenchError(f"{name}: ngspice failed (exit 1): {outcome}")
+        return outcome
+    return run_once, calls
+
+
+STEP_FAIL = "doAnalyses: TRAN:  Timestep too small; time = 6e-07, timestep = 2.5e-22"
+
+
+def test_run_returns_no_retry(monkeypatch, tmp_path):
+    stub, calls = fake_run_once([2.98])
+    monkeypatch.setattr(trim_bench, "run_once", stub)
+    assert trim_bench.run("* d\n.option x\n", "untrimmed", tmp_path) == (2.98, 0)
+    assert calls == ["untrimmed"]
+
+
+def test_run_returns_one_retry_after_a_time_step_failure(monkeypatch, tmp_path):
+    stub, calls = fake_run_once([STEP_FAIL, 3.01])
+    monkeypatch.setattr(trim_bench, "run_once", stub)
+    assert trim_bench.run("* d\n.option x\n", "trimmed", tmp_path) == (3.01, 1)
+    assert calls == ["trimmed", "trimmed_reltol"]
+
+
+@pytest.mark.parametrize("outcomes", [["Error: no such vector"], [STEP_FAIL, STEP_FAIL]])
+def test_run_fails_on_other_errors_and_a_second_failure(monkeypatch, tmp_path, outcomes):
+    stub, _ = fake_run_once(outcomes)
+    monkeypatch.setattr(trim_bench, "run_once", stub)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.run("* d\n.option x\n", "untrimmed", tmp_path)
+
+
+@pytest.mark.parametrize("retries, total", [((0, 0), 0), ((1, 0), 1), ((0, 1), 1), ((1, 1), 2)])
+def test_main_prints_the_sum_of_retries(monkeypatch, tmp_path, capsys, retries, total):
+    header = tmp_path / "header.sp"
+    header.write_text(HEADER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    results = iter([(3.0, retries[0]), (3.0, retries[1])])
+    monkeypatch.setattr(trim_bench, "run", lambda deck, name, workdir: next(results))
+    assert trim_bench.main() == 0
+    out = capsys.readouterr().out
+    assert figure(out, "retries") == total
+    assert figure(out, "code") == 8
+
+
+# --- slope.inc: VOUT still moving in the headroom window ---------------------
+@pytest.mark.parametrize("end, slope", [(3.0, 0.2), (2.9, 0.0), (2.85, -0.1)])
+def test_slope_known_answer(tmp_path, end, slope):
+    out = run_case(tmp_path, "slope_known.sp", {
+        "SLOPE_INC": ROOT / "benches" / "slope.inc", "SLOPE_END": end})
+    assert figure(out, "vout_slope") == pytest.approx(slope, abs=2e-3)
+
+
+def test_slope_without_window_gives_no_figure(tmp_path):
+    text = (CASES / "slope_known.sp").read_text().replace("let tm1 = 2.0e-6\n", "")
+    case = tmp_path / "slope_nowin.sp"
+    case.write_text(text.replace("SLOPE_INC", str(ROOT / "benches" / "slope.inc")).replace(
+        "SLOPE_END", "3.0"))
+    out = subprocess.run([NGSPICE, "-b", case.name], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    text = out.stdout + out.stderr
+    assert re.search(r"error", text, re.I)
+    assert not re.search(r"^vout_slope\s*=\s*[-+0-9.]", text, re.M)
+
+
+def test_trim_deck_runs_at_the_signoff_tolerance_first():
+    # the regulation deck carries its own reltol line; the trim run leaves it
+    # out, and tighter() puts reltol=1e-4 back after a time-step stop
+    assert re.search(r"^\.option reltol=1e-4", (ROOT / "benches" / "regulation.sp").read_text(), re.M)
+    deck = trim_bench.make_deck(HEADER + ".option method=gear\n", "cells.sp", 8)
+    assert not re.search(r"^\s*\.options?\s.*reltol", deck, re.I | re.M)
+    assert len(re.findall(r"^\.option reltol=1e-4$", trim_bench.tighter(deck), re.M)) == 1

@@ -87,10 +87,16 @@ def inline(path: Path, seen: tuple = ()) -> list[str]:
     return lines
 
 
+RELTOL_LINE = re.compile(r"^\s*\.options?\s+reltol\s*=", re.I)
+
+
 def make_deck(header: str, netlist: str, code: int) -> str:
-    """The regulation deck at a code, behind the given header and cells."""
+    """The regulation deck at a code, behind the given header and cells. The
+    deck's own '.option reltol=' line is left out: a trim run goes at the
+    sign-off's tolerance first, which costs half the time points, and run()
+    tightens it only after a time-step stop."""
     body = inline(DECK)
-    title, body = body[0], body[1:]
+    title, body = body[0], [l for l in body[1:] if not RELTOL_LINE.match(l)]
     sources = code_sources(code)
     found = set()
     for i, line in enumerate(body):
@@ -124,20 +130,16 @@ def tighter(deck: str) -> str:
     raise BenchError("the deck has no .option line to follow")
 
 
-RETRIES = 0
-
-
-def run(deck: str, name: str, workdir: Path) -> float:
-    """Run one deck with ngspice in workdir and return its vout_mean; once
-    more at reltol=1e-4 if ngspice stopped on its time step."""
-    global RETRIES
+def run(deck: str, name: str, workdir: Path) -> tuple[float, int]:
+    """Run one deck with ngspice in workdir and return (vout_mean, retries):
+    once more at reltol=1e-4 (retries = 1) if ngspice stopped on its time
+    step, else retries = 0."""
     try:
-        return run_once(deck, name, workdir)
+        return run_once(deck, name, workdir), 0
     except BenchError as err:
         if not timestep_failure(str(err)):
             raise
-    RETRIES += 1
-    return run_once(tighter(deck), name + "_reltol", workdir)
+    return run_once(tighter(deck), name + "_reltol", workdir), 1
 
 
 def run_once(deck: str, name: str, workdir: Path) -> float:
@@ -171,10 +173,10 @@ def main() -> int:
         header = Path(header_path).read_text()
         Path(netlist).read_text()  # must exist and be readable
         workdir = Path(workdir)
-        v_untrimmed = run(make_deck(at_trim_point(header), netlist, trim.MID_CODE),
-                          "untrimmed", workdir)
+        v_untrimmed, r_untrimmed = run(
+            make_deck(at_trim_point(header), netlist, trim.MID_CODE), "untrimmed", workdir)
         code = trim.trim_code(v_untrimmed)
-        v_trimmed = run(make_deck(header, netlist, code), "trimmed", workdir)
+        v_trimmed, r_trimmed = run(make_deck(header, netlist, code), "trimmed", workdir)
     except (BenchError, trim.TrimError, OSError) as err:
         print(f"trim bench: error: {err}", file=sys.stderr)
         return 1
@@ -182,7 +184,7 @@ def main() -> int:
     print(f"code = {code}")
     print(f"vout_mean = {v_trimmed:.6g}")
     print(f"error_pct = {error_pct(v_trimmed):.4g}")
-    print(f"retries = {RETRIES}")
+    print(f"retries = {r_untrimmed + r_trimmed}")
     return 0
 
 

@@ -1,0 +1,281 @@
+# pump_core layout: the four storage capacitors and the five switch cells of the
+# gaterail charge pump, drawn from the kit's PCells (library SG13_dev) with straight
+# wires and vias drawn here. No router: every wire is a rectangle below.
+#
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#       klayout -zz -r layout/pump_core.py -rd out=build/gds/pump_core.gds
+#
+# The switch sizes ws, wb, cb of each XSi are read from circuits/pump_core.sp, so the
+# drawing follows the schematic; finger counts are those of circuits/pump_switch.sp.
+#
+# Floorplan, south to north (x grows with the stage number):
+#   BST2, BST1 straps (Metal4)
+#   boost caps XCB (cap_cmim), one under each switch cell
+#   switch row S1..S5: hv PMOS in the cell's own n-well, p+ substrate ring (VSS)
+#   node band (TopMetal1): VDD | N1 | N2 | N3 | N4 | VOUT
+#   PHI2, PHI1 straps (Metal4)
+#   storage array: column i is Ci, four 36.4 um cap_cmim units (Metal5 bottom plate
+#   on the clock, TopMetal1 top plate on Ni)
+import re
+import pya
+
+SP = globals().get("sp", "circuits/pump_core.sp")
+OUT = globals().get("out", "build/gds/pump_core.gds")
+
+# ---- constants (um) ---------------------------------------------------------
+CAP = 36.4          # storage cap unit side (pump_core.sp, XC1A..XC4D)
+NG_S, NG_B = 4, 2   # fingers of XMS and XMB (pump_switch.sp)
+W_W = 2.0           # XMW1, XMW2 width (one finger)
+L = 0.5             # hv PMOS length, the kit's 3.3 V rating
+P = 42.0            # pitch of the switch cells and of the cap columns
+WC = 23.0           # switch cell width, pin to pin
+BUS = 0.5           # Metal2 bus width inside a switch cell
+M3W = 0.6           # Metal3 pin width
+BOT = {"IN": -1.0, "OUT": -1.9, "NW": -2.8, "GB": -3.7}  # bus centres below the devices
+X_IN, X_CTL, X_G, X_OUT = 0.6, 4.0, WC - 2.0, WC - 0.6  # pin x in a cell
+G_STACK_Y = -7.0    # where the gate pin climbs to the boost cap's top plate
+CAP_TOP = -9.4      # MIM top edge of the boost caps
+BST_Y = {}          # strap centres (3 um wide), set below the largest boost cap
+STRAP = 4.0         # PHI strap width
+X0, X1 = -3.0, 4 * P + WC + 2.0         # extent of the straps
+
+LAY = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+       "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+       "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "Via3": (49, 0),
+       "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+       "TopMetal1": (126, 0)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
+def read_sizes(path):
+    """ws, wb, cb (um) of XS1..XS5 from the pump_core netlist."""
+    sizes = {}
+    for line in open(path):
+        m = re.match(r"\s*XS(\d)\s.*pump_switch\s+(.*)", line, re.I)
+        if m:
+            kv = dict(re.findall(r"(\w+)\s*=\s*([\d.]+)u", m.group(2)))
+            sizes[int(m.group(1))] = {k: float(kv[k]) for k in ("ws", "wb", "cb")}
+    assert sorted(sizes) == [1, 2, 3, 4, 5], "XS1..XS5 not found in " + path
+    return sizes
+
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+L_ = {k: ly.layer(*v) for k, v in LAY.items()}
+
+
+def box(c, lay, x1, y1, x2, y2):
+    c.shapes(L_[lay]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def cuts(c, lay, x1, y1, x2, y2, size, space):
+    """An array of square cuts centred in the box (x1, y1, x2, y2)."""
+    nx = max(1, int((x2 - x1 + space) // (size + space) + 1e-6))
+    ny = max(1, int((y2 - y1 + space) // (size + space) + 1e-6))
+    sx = (x1 + x2 - nx * size - (nx - 1) * space) / 2
+    sy = (y1 + y2 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = sx + i * (size + space), sy + j * (size + space)
+            box(c, lay, x, y, x + size, y + size)
+
+
+def via(c, x, y, lo, hi, w=0.6, h=0.6):
+    """A via stack from metal lo to metal hi centred at (x, y), pads w x h."""
+    a, b = METALS.index(lo), METALS.index(hi)
+    for k in range(a, b + 1):
+        m = METALS[k]
+        pw, ph = w, h
+        if m == "Metal5" and b == 5:
+            pw, ph = max(w, 1.6), max(h, 1.6)
+        if m == "TopMetal1":
+            pw, ph = max(w, 2.1), max(h, 2.1)
+        box(c, m, x - pw / 2, y - ph / 2, x + pw / 2, y + ph / 2)
+    for k in range(a, b):
+        if CUTS[k] == "TopVia1":
+            e = max(w, 1.6) / 2 - 0.1
+            cuts(c, "TopVia1", x - e, y - e, x + e, y + e, 0.42, 0.42)
+        else:
+            cuts(c, CUTS[k], x - w / 2 + 0.06, y - h / 2 + 0.06,
+                 x + w / 2 - 0.06, y + h / 2 - 0.06, 0.19, 0.29)
+
+
+def label(c, lay, text, x, y, w=1.0):
+    """A port: pin shape and text on the metal's pin purpose, in the top cell."""
+    pin = ly.layer(LAY[lay][0], 2)
+    c.shapes(pin).insert(pya.DBox(x - w / 2, y - w / 2, x + w / 2, y + w / 2))
+    c.shapes(pin).insert(pya.DText(text, x, y))
+
+
+def pcell(c, name, params, x, y):
+    sub = ly.create_cell(name, "SG13_dev", params)
+    assert sub is not None, "PCell %s not found (KLAYOUT_PATH?)" % name
+    c.insert(pya.DCellInstArray(sub.cell_index(), pya.DTrans(x, y)))
+    return sub
+
+
+def shapes_of(sub, lay, x, y):
+    """The boxes of a placed PCell on one layer, in the parent's coordinates."""
+    out = []
+    it = sub.begin_shapes_rec(L_[lay])
+    while not it.at_end():
+        out.append(it.shape().dbbox().transformed(it.dtrans()).moved(x, y))
+        it.next()
+    return sorted(out, key=lambda b: b.left)
+
+
+def hv_pmos(c, x, w, ng, sd_nets, gate_y):
+    """One sg13_hv_pmos at Activ origin (x, 0). Its source/drain strips run down to the
+    bus of their net (sd_nets, left to right); a poly bar over the fingers carries the
+    gate to Metal1, and a Metal1 riser to the gate bus at gate_y. Returns the Activ's
+    x span and the finger width."""
+    sub = pcell(c, "pmosHV", {"w": "%gu" % w, "l": "%gu" % L, "ng": ng}, x, 0)
+    h = w / ng
+    strips = [b for b in shapes_of(sub, "Metal1", x, 0) if b.height() > 1.0]
+    assert len(strips) == ng + 1
+    for s, net in zip(strips, sd_nets):
+        yb = BOT[net]
+        box(c, "Metal1", s.left, yb, s.right, 0.0)
+        via(c, s.center().x, yb, "Metal1", "Metal2", 0.29, 0.29)
+    polys = shapes_of(sub, "GatPoly", x, 0)
+    px1, px2 = polys[0].left, polys[-1].right
+    box(c, "GatPoly", px1, h + 0.13, px2, h + 0.58)
+    for p in polys:
+        cuts(c, "Cont", p.center().x - 0.08, h + 0.30, p.center().x + 0.08, h + 0.46, 0.16, 0.2)
+    box(c, "Metal1", px1, h + 0.25, px2, h + 0.51)
+    box(c, "pSD", x - 0.18, -0.4, strips[-1].right + 0.07 + 0.18, h + 0.8)
+    rx = (px1 + px2) / 2
+    box(c, "Metal1", rx - 0.15, h + 0.25, rx + 0.15, gate_y)
+    via(c, rx, gate_y, "Metal1", "Metal2", 0.29, 0.29)
+    return x, strips[-1].right + 0.07, h
+
+
+def switch_cell(i, s, hmax):
+    """Switch cell Si (pump_switch.sp) with its boost cap; origin at its lower left pin."""
+    c = ly.create_cell("pump_switch_s%d" % i)
+    top = {"G": hmax + 1.3, "CTL": hmax + 2.2, "INT": hmax + 3.1}
+    # devices left to right: XMW2 (NW | OUT), XMS (IN OUT IN OUT IN), XMB (G OUT G),
+    # XMW1 (IN | NW), then the well's n+ tie
+    spans = []
+    spans.append(hv_pmos(c, 3.0, W_W, 1, ["NW", "OUT"], top["INT"]))
+    xs = spans[-1][1] + 2.0
+    spans.append(hv_pmos(c, xs, s["ws"], NG_S, ["IN", "OUT", "IN", "OUT", "IN"], top["G"]))
+    xb = spans[-1][1] + 2.0
+    spans.append(hv_pmos(c, xb, s["wb"], NG_B, ["GB", "OUT", "GB"], top["CTL"]))
+    x1 = spans[-1][1] + 2.0
+    spans.append(hv_pmos(c, x1, W_W, 1, ["IN", "NW"], top["G"]))
+    xt = spans[-1][1] + 2.0
+    box(c, "Activ", xt, 0, xt + 1.0, 2.0)
+    cuts(c, "Cont", xt + 0.07, 0.07, xt + 0.93, 1.93, 0.16, 0.2)
+    box(c, "Metal1", xt + 0.05, BOT["NW"], xt + 0.95, 2.0)
+    via(c, xt + 0.5, BOT["NW"], "Metal1", "Metal2", 0.29, 0.29)
+    assert xt + 1.9 < WC, "switch cell too narrow for S%d" % i
+    # the cell's own n-well (net NW), one thick-oxide region over the four PMOS
+    box(c, "NWell", 2.0, -0.9, xt + 1.9, hmax + 0.9)
+    box(c, "ThickGateOx", 3.0 - 0.62, -0.62, spans[-1][1] + 0.62, hmax + 0.62)
+    # Metal2 buses; Metal3 pins for IN, CTL, OUT (north) and G (south)
+    for y in list(BOT.values()) + list(top.values()):
+        box(c, "Metal2", 0.2, y - BUS / 2, WC - 0.2, y + BUS / 2)
+    for x, ys in ((X_IN, (BOT["IN"], top["INT"])), (X_CTL, (top["CTL"],)),
+                  (X_OUT, (BOT["OUT"],)), (X_G, (top["G"], BOT["GB"]))):
+        for y in ys:
+            via(c, x, y, "Metal2", "Metal3", 0.29, 0.29)
+    box(c, "Metal3", X_G - M3W / 2, G_STACK_Y, X_G + M3W / 2, top["G"] + 0.3)
+    # boost cap XCB: top plate (TopMetal1) on G, bottom plate (Metal5) on BST
+    cb = s["cb"]
+    xc = WC + 0.5 - cb
+    pcell(c, "cmim", {"w": "%gu" % cb, "l": "%gu" % cb}, xc, CAP_TOP - cb)
+    via(c, X_G, G_STACK_Y, "Metal3", "TopMetal1")
+    box(c, "TopMetal1", X_G - 1.05, CAP_TOP - 0.56 - 1.0, X_G + 1.05, G_STACK_Y)
+    bst = "BST1" if i % 2 else "BST2"
+    yb = BST_Y[bst]
+    box(c, "Metal5", xc - 0.6, yb - 1.5, xc + 6.0, CAP_TOP - cb - 0.6)
+    for k in range(3):
+        via(c, xc + 0.6 + 2.0 * k, yb, "Metal4", "Metal5", 1.6, 2.6)
+    # p+ substrate ring around the cell (VSS); its south side is the row's VSS strap
+    rt = hmax + 4.0
+    for b in ((-2.0, -5.6, -1.0, rt + 1.0), (WC + 1.0, -5.6, WC + 2.0, rt + 1.0),
+              (-2.0, rt, WC + 2.0, rt + 1.0)):
+        box(c, "Activ", *b)
+        box(c, "pSD", b[0] - 0.03, b[1] - 0.03, b[2] + 0.03, b[3] + 0.03)
+        box(c, "Metal1", *b)
+    # contacts in pieces that do not overlap (the strap has its own)
+    for b in ((-2.0, -4.3, -1.0, rt - 0.3), (WC + 1.0, -4.3, WC + 2.0, rt - 0.3),
+              (-2.0, rt, WC + 2.0, rt + 1.0)):
+        cuts(c, "Cont", b[0] + 0.12, b[1] + 0.12, b[2] - 0.12, b[3] - 0.12, 0.16, 0.2)
+    return c, top
+
+
+def storage_array(top, yn, y0):
+    """C1..C4: column i holds Ci's four units. Bottom plates (Metal5) merge down the
+    column and drop to PHI1 (C1, C3) or PHI2 (C2, C4); top plates (TopMetal1) join
+    and drop to the node band, segment Ni."""
+    phi_y = {"PHI2": yn + 6.5, "PHI1": yn + 12.5}
+    for name, y in phi_y.items():
+        box(top, "Metal4", X0, y - STRAP / 2, X1, y + STRAP / 2)
+        label(top, "Metal4", name, X0 + 1.0, y)
+    for i in range(1, 5):
+        x0 = (i - 1) * P + 15.8
+        for j in range(4):
+            pcell(top, "cmim", {"w": "%gu" % CAP, "l": "%gu" % CAP}, x0, y0 + j * (CAP + 3.6))
+        ytop = y0 + 4 * CAP + 3 * 3.6
+        box(top, "Metal5", x0 - 0.6, y0 - 0.6, x0 + CAP + 0.6, ytop + 0.6)
+        box(top, "TopMetal1", x0 + 24.0, yn - 2.0, x0 + 34.0, ytop - 0.56)
+        phi = "PHI1" if i % 2 else "PHI2"
+        yp = phi_y[phi]
+        box(top, "Metal5", x0 - 0.6, yp - STRAP / 2, x0 + 9.4, y0 - 0.6)
+        for k in range(4):
+            via(top, x0 + 0.8 + 2.4 * k, yp, "Metal4", "Metal5", 2.0, STRAP - 0.4)
+    return phi_y
+
+
+def main():
+    sizes = read_sizes(SP)
+    hmax = max(max(s["ws"] / NG_S, s["wb"] / NG_B) for s in sizes.values())
+    cbmax = max(s["cb"] for s in sizes.values())
+    BST_Y["BST1"] = CAP_TOP - cbmax - 0.6 - 4.5
+    BST_Y["BST2"] = BST_Y["BST1"] - 5.0
+    top = ly.create_cell("pump_core")
+    yn = hmax + 5.0 + 7.7          # node band centre, north of the switch rings
+    y0 = yn + 17.1                 # lowest storage unit's MIM edge
+    # node band: VDD | N1 .. N4 | VOUT on TopMetal1, split half way along each cell
+    edges = [X0] + [(i - 1) * P + 13.0 for i in range(1, 6)] + [X1]
+    nodes = ["VDD", "N1", "N2", "N3", "N4", "VOUT"]
+    for k, n in enumerate(nodes):
+        box(top, "TopMetal1", edges[k] + (0 if k == 0 else 0.82), yn - 2.0,
+            edges[k + 1] - (0 if k == 5 else 0.82), yn + 2.0)
+    label(top, "TopMetal1", "VDD", X0 + 1.5, yn, 2.0)
+    label(top, "TopMetal1", "VOUT", X1 - 1.5, yn, 2.0)
+    phi_y = storage_array(top, yn, y0)
+    for name, y in BST_Y.items():
+        box(top, "Metal4", X0, y - 1.5, X1, y + 1.5)
+        label(top, "Metal4", name, X0 + 1.0, y)
+    # the switch row; CTL is PHI2 for S1 and IN for the others (pump_core.sp)
+    for i in range(1, 6):
+        cell, tb = switch_cell(i, sizes[i], hmax)
+        x = (i - 1) * P
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, 0)))
+        for px, y in ((X_IN, BOT["IN"]), (X_OUT, BOT["OUT"])):
+            box(top, "Metal3", x + px - M3W / 2, y, x + px + M3W / 2, yn)
+            via(top, x + px, yn, "Metal3", "TopMetal1")
+        yc = phi_y["PHI2"] if i == 1 else yn
+        box(top, "Metal3", x + X_CTL - M3W / 2, tb["CTL"], x + X_CTL + M3W / 2, yc)
+        if i == 1:
+            via(top, x + X_CTL, yc, "Metal3", "Metal4", 0.6, 1.2)
+        else:
+            via(top, x + X_CTL, yc, "Metal3", "TopMetal1")
+    # VSS: the south sides of the rings joined into one p+ strap along the row
+    box(top, "Activ", X0 + 1.0, -5.6, X1 - 1.0, -4.6)
+    box(top, "pSD", X0 + 0.97, -5.63, X1 - 0.97, -4.57)
+    box(top, "Metal1", X0 + 1.0, -5.6, X1 - 1.0, -4.6)
+    cuts(top, "Cont", X0 + 1.07, -5.53, X1 - 1.07, -4.67, 0.16, 0.2)
+    label(top, "Metal1", "VSS", X0 + 1.5, -5.1, 0.8)
+    ly.write(OUT)
+    bb = top.dbbox()
+    print("pump_core: %.1f um x %.1f um = %.0f um2 -> %s" % (bb.width(), bb.height(),
+                                                            bb.width() * bb.height(), OUT))
+
+
+main()

@@ -1,7 +1,7 @@
 # Design notes
 
 Each design failure met while building gaterail: what failed, its cause, and the fix. Figures
-name the run that made them; all are schematic (no block is drawn yet).
+name the run that made them; each says whether it is schematic or extracted.
 
 ## Pump switch
 
@@ -115,3 +115,98 @@ name the run that made them; all are schematic (no block is drawn yet).
   ss_cold; the taps below tap 0 have no feed-forward of their own (about 200 kOhm Thevenin).
 - Tried: 4 um gates in place of 0.5 um ones: 14 % short at ss_cold, but 8 % short at tt, since
   their junctions load the taps. Kept 0.5 um; the row divider_step stands in signoff/pending.
+
+## Gate drive above VDD (the boost rail)
+
+### 11. Open-loop output at ss_cold: the third attempt, a boost swing of about 2 VDD
+- Seen: note 4 (open loop 1.30 to 1.48 V at ss_cold with BST swinging 0 to VDD).
+- Cause: the boost adds only k VDD to a gate that lands at IN low + |Vth|.
+- Fix: BST1 and BST2 swing from VSS to the boost rail VB (boost block: a cross-coupled hv
+  doubler, its precharge, level shifters and hv drivers on VB); the switches were made
+  narrower (24 um, S5 32 um with its own boost ratio of about 0.6). Pump bench with BST at
+  1.76 VDD (1.90 V at ss_cold): open loop 3.72 V at ss_cold, 4.14 V at tt, 4.47 V at ff_hot on
+  the schematic, |Vgs| in the windows 1.51 to 1.68 V at ss_cold; the drawn core gave 3.748 V at
+  ss_cold (`signoff run signoff/pump_core.toml`, extracted).
+
+### 12. The pump bench stopped at 2 ps at ff_hot
+- Seen: pump bench with the new sizes and BST at 1.76 VDD, ff_hot, `.tran 0.2n ... uic`:
+  "timestep too small" at node n1 at 2 ps; the old sizes, or the old swing, ran.
+- Cause: the uic start (every node at 0 V while the sources start at their levels) with a
+  0.2 ns first step; a ramped VDD, reltol = 1e-4 and method = trap did not help.
+- Fix: `.tran 1n`: ngspice's own first step; vout_ol at tt moved by 1.2 mV (4.1427 to 4.1439 V).
+
+### 13. The doubler clocked by BL1 stalled
+- Seen: clkgen bench with the boost block (tt): after BOOSTEN rose the rail fell from 1.2 V to
+  0.8 V, BST2 no longer followed BL2 and PHI2 stayed low.
+- Cause: BL1 moves only when the four-phase sequence runs, and the sequence waits for the BST
+  senses, which need VB: with VB below VDD the level shifters no longer lift BST, the senses
+  stay low, PHI never falls and BL1 never moves again.
+- Fix: the doubler runs on the gated clock CLKG (boost port CK), whatever the sequence does.
+
+### 14. The rail stayed near VDD under the clkgen bench's boost-cap load
+- Seen: clkgen bench (tt), boost caps with their top plates on a DC source: VB 1.2 to 1.3 V;
+  the flying caps' low plates sat at 0.6 V.
+- Cause: each BST edge then draws Cb VB, not Cb (1 - k) VB as in the pump, and the
+  cross-coupled NMOS refill, whose overdrive is VB - VDD - Vthn, settles in a low state.
+- Tried: hv PMOS refill and transfer gated 0..VB by a level-shifted CK: VB 1.33 to 1.43 V at
+  ss_cold and 1.83 to 1.96 V at tt with the pump's load (worse: the level shifter's delay at
+  VB near VDD overlaps refill and transfer). Dropped.
+- Fix: the bench's boost caps sit in series with their gates' load (Cb (1 - k) / k), as in the
+  pump; the cross-coupled NMOS doubler kept, refill 30 um.
+
+### 15. The rail's minimum at ss_cold below 1.9 V
+- Seen: boost bench, ss_cold: 1.854 V with 3.0 pF flying caps; 1.877 V with 3.75 pF on the
+  extracted core (its wiring adds BST load).
+- Fix: 4.7 pF flying caps (56 um): 1.94 V at ss_cold, 2.15 V at tt, 2.33 V at ff_hot (boost
+  bench on the extracted core). The precharge PMOS went from 4 to 20 um: 4 um left VB at
+  0.51 V after 100 ns at ss_cold.
+
+### 16. The conduction window at ss_cold is short of 12 ns (unmet, pending)
+- Seen: clkgen bench with the boost block: windows 7.7 ns at ss_cold with clkgen's first-cut
+  BST-to-PHI delay (rppd 192 um after the sense).
+- Cause: the hv path (level shifter, driver, far-end sense, shift down) adds about 3 to 4 ns
+  at ss_cold to each half period's sequence.
+- Attempts recorded (clkgen bench, ss_cold): (1) delay Dd 96 um: 10.4 ns; (2) Dd 40 um, guard
+  Dg 100 um, sense NMOS 0.5/0.5 um (it tripped at 0.99 VB and late with 0.3/2 um): 11.6 ns,
+  spacings 3.9 ns at ss_cold and 1.64 ns at ff_hot. The pump still moves its charge (open loop
+  3.7 V at ss_cold with clkgen's timing, boost test bench); faster level shifters are what is
+  left.
+
+## Benches
+
+### 17. klu and loose tolerances stopped the macro benches
+- Seen: with `.option klu` the regulation bench at tt stopped on "timestep too small" at
+  2.90 us (node vref) and the 28 us startup run at 11.18 us; with abstol 0.1 nA and chgtol
+  0.1 pC the regulation run stopped the same way.
+- Fix: the default solver; the step is capped at 0.5 ns (half a clock edge), not 0.2 ns.
+- Seen again once the boost block was in: with the default reltol (1e-3) the startup bench
+  stopped at all three corners (tt 0.36 us at node ck, ss_cold 1.36 us and ff_hot 2.33 us at
+  node vref) and headroom at ss_cold at 0.99 us, even with 50 fF of pin wiring on the
+  resistor-fed inputs (kept in the fixture); the regulation bench ran at tt and ff_hot.
+- Fix: reltol = 1e-4 in the startup, headroom and regulation decks (the kit's known remedy
+  for "timestep too small"), which costs time a cycle: at the default the regulation bench's
+  operating point (precharge held) failed at ss_cold. The trim runs take the regulation deck
+  without that line and retry once at 1e-4 after a time-step stop (they need about half the
+  time points a cycle at the default: 224 against 497, regulation at tt).
+
+## Layout
+
+### 18. Contact rules in the substrate rings
+- Seen: first DRC of the drawn core: contact-size and spacing errors where ring sides and the
+  VSS strap meet.
+- Cause: overlapping contact arrays merged into bars.
+- Fix: the ring contacts are drawn in pieces that do not overlap.
+
+### 19. The whole macro with the extracted core stopped on its time step (open, pending)
+- Seen: with pump_core's layout key in the macro configuration (every bench on the extracted
+  core: 61 finger devices and some 150 coupling caps, down to 5 aF) the regulation bench at tt
+  stopped on "timestep too small" at 0.25 us (node vref), the startup bench at ff_hot at
+  1.9 ns (node ck), at ss_cold at 1.5 us (node vref); the operating point of the regulation
+  bench at ss_cold failed. The same benches on the schematic core ran; the pump bench on the
+  extracted core alone ran at all three corners.
+- Cause: not found in the time of this round; the nodes named are the bench's resistor-fed
+  inputs, so the error is where Newton gave up, not its cause.
+- Kept: the macro benches run the schematic core (without its former estimated wire loads,
+  which a drawn block loses; the drawn wiring moves the core's open-loop output by about
+  10 mV at ss_cold, pump bench, schematic against extracted); the drawn core is signed off
+  alone. The item stands in signoff/pending.
