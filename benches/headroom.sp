@@ -20,12 +20,14 @@ CL vout 0 10p
 IL vout 0 50u
 * 40 clock cycles; time step up to 0.5 ns, half a clock edge; between edges the
 * step follows the integration's truncation error (method gear)
-.tran 0.5n 2.025u 0 0.5n uic
+* the 0.1 ns print step sets a smaller first step: with 0.5 ns the uic start
+* at ff_hot stopped on "timestep too small" at 5 ps (node xdut.xbst.fa)
+.tran 0.1n 2.025u 0 0.5n uic
 .control
 save v(vout) v(vdd) v(xdut.bst1) v(xdut.bst2) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
-+ v(xdut.xpc.xs1.g) v(xdut.xpc.xs2.g) v(xdut.xpc.xs3.g) v(xdut.xpc.xs4.g) v(xdut.xpc.xs5.g)
-+ v(xdut.xpc.xs1.nw) v(xdut.xpc.xs2.nw) v(xdut.xpc.xs3.nw) v(xdut.xpc.xs4.nw) v(xdut.xpc.xs5.nw)
-+ v(xdut.bl1) v(xdut.bl2) v(xdut.su1) v(xdut.su2) v(xdut.xbst.cka) v(xdut.xbst.ckb)
++ v(xdut.xpc.g1) v(xdut.xpc.g2) v(xdut.xpc.g3) v(xdut.xpc.g4) v(xdut.xpc.g5)
++ v(xdut.xpc.w1) v(xdut.xpc.w2) v(xdut.xpc.w3) v(xdut.xpc.w4) v(xdut.xpc.w5)
++ v(xdut.bl1) v(xdut.bl2) v(xdut.xcg.rd1) v(xdut.xcg.rd2) v(xdut.xbst.cka) v(xdut.xbst.ckb)
 + v(xdut.xbst.ckx) v(xdut.xbst.bl1b) v(xdut.xbst.bl2b) v(xdut.xbst.enb) v(xdut.xbst.vb)
 + v(xdut.phi1) v(xdut.phi2) v(xdut.fb) v(vref)
 + v(xdut.xdv.tap0) v(xdut.xdv.tap1) v(xdut.xdv.tap2) v(xdut.xdv.tap3) v(xdut.xdv.tap4)
@@ -48,11 +50,11 @@ print vout_margin
 * time-weighted means over the conduction windows (BST low)
 let w1 = v(xdut.bst1) lt 0.5*v(vdd)
 let w2 = v(xdut.bst2) lt 0.5*v(vdd)
-let p1 = w1*(v(vdd)-v(xdut.xpc.xs1.g))
-let p2 = w2*(v(xdut.xpc.n1)-v(xdut.xpc.xs2.g))
-let p3 = w1*(v(xdut.xpc.n2)-v(xdut.xpc.xs3.g))
-let p4 = w2*(v(xdut.xpc.n3)-v(xdut.xpc.xs4.g))
-let p5 = w1*(v(xdut.xpc.n4)-v(xdut.xpc.xs5.g))
+let p1 = w1*(v(vdd)-v(xdut.xpc.g1))
+let p2 = w2*(v(xdut.xpc.n1)-v(xdut.xpc.g2))
+let p3 = w1*(v(xdut.xpc.n2)-v(xdut.xpc.g3))
+let p4 = w2*(v(xdut.xpc.n3)-v(xdut.xpc.g4))
+let p5 = w1*(v(xdut.xpc.n4)-v(xdut.xpc.g5))
 meas tran iw1 integ w1 from=$&tm0 to=$&tm1
 meas tran iw2 integ w2 from=$&tm0 to=$&tm1
 meas tran ip1 integ p1 from=$&tm0 to=$&tm1

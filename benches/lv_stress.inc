@@ -6,8 +6,11 @@
 * devices across the rails). Nodes, chosen where a capacitor or a resistor
 * string can carry a node outside the rails:
 *   clkgen's outputs PHI1, PHI2 (the stage caps' bottom plates), BL1, BL2
-*   (into the boost block) and its inputs SU1, SU2 (from the boost block's
-*   senses); the boost block's lv side: the flying caps' bottom plates CKA,
+*   (into the boost block) and RD1, RD2, the lv gates behind its guard
+*   delays, fed from SU2, SU1 through 20 kOhm: the SU lines themselves join
+*   only the boost block's hv sense inverters' drains and that poly resistor,
+*   no lv device (they swing past the rails by up to 0.18 V at ff_hot as the
+*   sense's gate moves by VB); the boost block's lv side: the flying caps' bottom plates CKA,
 *   CKB and its lv inverters' outputs CKX, BL1B, BL2B, ENB. BST1, BST2 are hv
 *   lines on the boost rail (stress.inc holds the hv side);
 *   the divider's taps TAP0..TAP15 (TAP0 rides on VOUT through the
@@ -25,8 +28,8 @@ let lvw1 = max(lvw0, max(abs(v(xdut.phi1)), abs(v(vdd)-v(xdut.phi1))))
 let lvw2 = max(lvw1, max(abs(v(xdut.phi2)), abs(v(vdd)-v(xdut.phi2))))
 let lvw3 = max(lvw2, max(abs(v(xdut.bl1)), abs(v(vdd)-v(xdut.bl1))))
 let lvw4 = max(lvw3, max(abs(v(xdut.bl2)), abs(v(vdd)-v(xdut.bl2))))
-let lvb1 = max(lvw4, max(abs(v(xdut.su1)), abs(v(vdd)-v(xdut.su1))))
-let lvb2 = max(lvb1, max(abs(v(xdut.su2)), abs(v(vdd)-v(xdut.su2))))
+let lvb1 = max(lvw4, max(abs(v(xdut.xcg.rd1)), abs(v(vdd)-v(xdut.xcg.rd1))))
+let lvb2 = max(lvb1, max(abs(v(xdut.xcg.rd2)), abs(v(vdd)-v(xdut.xcg.rd2))))
 let lvb3 = max(lvb2, max(abs(v(xdut.xbst.cka)), abs(v(vdd)-v(xdut.xbst.cka))))
 let lvb4 = max(lvb3, max(abs(v(xdut.xbst.ckb)), abs(v(vdd)-v(xdut.xbst.ckb))))
 let lvb5 = max(lvb4, max(abs(v(xdut.xbst.ckx)), abs(v(vdd)-v(xdut.xbst.ckx))))

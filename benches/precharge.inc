@@ -15,11 +15,11 @@
 .ic v(vout)=3.0
 + v(xdut.xpc.n1)={vdd+0.06*(3-vdd)} v(xdut.xpc.n2)={vdd+0.39*(3-vdd)}
 + v(xdut.xpc.n3)={vdd+0.52*(3-vdd)} v(xdut.xpc.n4)={vdd+0.88*(3-vdd)}
-+ v(xdut.xpc.xs1.nw)={vdd+0.06*(3-vdd)+0.3} v(xdut.xpc.xs2.nw)={vdd+0.39*(3-vdd)+0.3}
-+ v(xdut.xpc.xs3.nw)={vdd+0.52*(3-vdd)+0.3} v(xdut.xpc.xs4.nw)={vdd+0.88*(3-vdd)+0.3}
-+ v(xdut.xpc.xs5.nw)=3.3
-+ v(xdut.xpc.xs1.g)={vdd+0.06*(3-vdd)} v(xdut.xpc.xs2.g)={vdd+0.39*(3-vdd)}
-+ v(xdut.xpc.xs3.g)={vdd+0.52*(3-vdd)} v(xdut.xpc.xs4.g)={vdd+0.88*(3-vdd)}
-+ v(xdut.xpc.xs5.g)=3.0
++ v(xdut.xpc.w1)={vdd+0.06*(3-vdd)+0.3} v(xdut.xpc.w2)={vdd+0.39*(3-vdd)+0.3}
++ v(xdut.xpc.w3)={vdd+0.52*(3-vdd)+0.3} v(xdut.xpc.w4)={vdd+0.88*(3-vdd)+0.3}
++ v(xdut.xpc.w5)=3.3
++ v(xdut.xpc.g1)={vdd+0.06*(3-vdd)} v(xdut.xpc.g2)={vdd+0.39*(3-vdd)}
++ v(xdut.xpc.g3)={vdd+0.52*(3-vdd)} v(xdut.xpc.g4)={vdd+0.88*(3-vdd)}
++ v(xdut.xpc.g5)=3.0
 + v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vdd}
 + v(xdut.xbst.vb)={vdd} v(xdut.xbst.fa)={vdd} v(xdut.xbst.fb)={vdd}

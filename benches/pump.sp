@@ -28,8 +28,8 @@ IL vout 0 50u
 .control
 save v(vdd) i(vdd) v(p1s) v(p2s) v(b1s) v(b2s) i(vp1) i(vp2) i(vb1) i(vb2) v(bst1) v(bst2) v(vout)
 + v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4)
-+ v(xdut.xs1.g) v(xdut.xs2.g) v(xdut.xs3.g) v(xdut.xs4.g) v(xdut.xs5.g)
-+ v(xdut.xs1.nw) v(xdut.xs2.nw) v(xdut.xs3.nw) v(xdut.xs4.nw) v(xdut.xs5.nw)
++ v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5)
++ v(xdut.w1) v(xdut.w2) v(xdut.w3) v(xdut.w4) v(xdut.w5)
 run
 let tm0 = 1.025e-6
 let tm1 = 2.025e-6
@@ -42,11 +42,11 @@ let eff_core = 100*vol*50e-6/pin
 print eff_core
 let w1 = v(bst1) lt 0.5*v(vdd)
 let w2 = v(bst2) lt 0.5*v(vdd)
-let p1 = w1*(v(vdd)-v(xdut.xs1.g))
-let p2 = w2*(v(xdut.n1)-v(xdut.xs2.g))
-let p3 = w1*(v(xdut.n2)-v(xdut.xs3.g))
-let p4 = w2*(v(xdut.n3)-v(xdut.xs4.g))
-let p5 = w1*(v(xdut.n4)-v(xdut.xs5.g))
+let p1 = w1*(v(vdd)-v(xdut.g1))
+let p2 = w2*(v(xdut.n1)-v(xdut.g2))
+let p3 = w1*(v(xdut.n2)-v(xdut.g3))
+let p4 = w2*(v(xdut.n3)-v(xdut.g4))
+let p5 = w1*(v(xdut.n4)-v(xdut.g5))
 meas tran iw1 integ w1 from=$&tm0 to=$&tm1
 meas tran iw2 integ w2 from=$&tm0 to=$&tm1
 meas tran ip1 integ p1 from=$&tm0 to=$&tm1
@@ -60,10 +60,10 @@ let vgs_s3 = ip3/iw1
 let vgs_s4 = ip4/iw2
 let vgs_s5 = ip5/iw1
 print vgs_s1 vgs_s2 vgs_s3 vgs_s4 vgs_s5
-let hvs = max(max(abs(v(xdut.n1)-v(xdut.xs2.g)), abs(v(xdut.n2)-v(xdut.xs2.g))), max(abs(v(xdut.n3)-v(xdut.xs4.g)), abs(v(xdut.n4)-v(xdut.xs4.g))))
-let hvs = max(hvs, max(abs(v(vout)-v(xdut.xs5.g)), abs(v(xdut.n4)-v(xdut.xs5.g))))
-let hvs = max(hvs, max(abs(v(xdut.n2)-v(xdut.xs3.g)), abs(v(xdut.n3)-v(xdut.xs3.g))))
-let hvs = max(hvs, max(abs(v(vdd)-v(xdut.xs1.g)), abs(v(xdut.n1)-v(xdut.xs1.g))))
+let hvs = max(max(abs(v(xdut.n1)-v(xdut.g2)), abs(v(xdut.n2)-v(xdut.g2))), max(abs(v(xdut.n3)-v(xdut.g4)), abs(v(xdut.n4)-v(xdut.g4))))
+let hvs = max(hvs, max(abs(v(vout)-v(xdut.g5)), abs(v(xdut.n4)-v(xdut.g5))))
+let hvs = max(hvs, max(abs(v(xdut.n2)-v(xdut.g3)), abs(v(xdut.n3)-v(xdut.g3))))
+let hvs = max(hvs, max(abs(v(vdd)-v(xdut.g1)), abs(v(xdut.n1)-v(xdut.g1))))
 meas tran hv_vmax max hvs from=$&tm0 to=$&tm1
 .endc
 .end

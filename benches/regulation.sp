@@ -34,9 +34,9 @@ IL vout 0 50u
 * only the measured nodes: VOUT, the supply, SKIP, the switches' nodes for
 * the hv stress, clkgen's outputs and the divider's tree for the lv stress
 save v(vout) v(vdd) i(vdd) v(xdut.skip) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
-+ v(xdut.xpc.xs1.g) v(xdut.xpc.xs2.g) v(xdut.xpc.xs3.g) v(xdut.xpc.xs4.g) v(xdut.xpc.xs5.g)
-+ v(xdut.xpc.xs1.nw) v(xdut.xpc.xs2.nw) v(xdut.xpc.xs3.nw) v(xdut.xpc.xs4.nw) v(xdut.xpc.xs5.nw)
-+ v(xdut.bl1) v(xdut.bl2) v(xdut.su1) v(xdut.su2) v(xdut.xbst.cka) v(xdut.xbst.ckb)
++ v(xdut.xpc.g1) v(xdut.xpc.g2) v(xdut.xpc.g3) v(xdut.xpc.g4) v(xdut.xpc.g5)
++ v(xdut.xpc.w1) v(xdut.xpc.w2) v(xdut.xpc.w3) v(xdut.xpc.w4) v(xdut.xpc.w5)
++ v(xdut.bl1) v(xdut.bl2) v(xdut.xcg.rd1) v(xdut.xcg.rd2) v(xdut.xbst.cka) v(xdut.xbst.ckb)
 + v(xdut.xbst.ckx) v(xdut.xbst.bl1b) v(xdut.xbst.bl2b) v(xdut.xbst.enb) v(xdut.xbst.vb)
 + v(xdut.phi1) v(xdut.phi2) v(xdut.bst1) v(xdut.bst2) v(xdut.fb) v(vref)
 + v(xdut.xdv.tap0) v(xdut.xdv.tap1) v(xdut.xdv.tap2) v(xdut.xdv.tap3) v(xdut.xdv.tap4)

@@ -1,11 +1,14 @@
 startup: whole macro from EN rising, VOUT discharged, 50 uA into 200 pF
-* Every node starts at 0 V (uic). EN rises at 100 ns; the run lasts 28 us
+* Every node starts at 0 V (uic). EN rises at 100 ns. The run may last 28 us
 * (560 clock cycles): the 25 us limit from EN plus a final window of 2 us
-* and a margin. t_settle (us) is the last time, counted from EN rising, at
-* which VOUT is outside 2 % of the regulated output, the mean over the final
+* and a margin. It ends 3 us after the comparator first skips a cycle (past
+* 0.5 us): 1 us for the loop's first limit cycles and the 2 us final window
+* (benches/settle_run.inc); an output that never regulates runs the whole
+* 28 us. t_settle (us) is the last time, counted from EN rising, at which
+* VOUT is outside 2 % of the regulated output, the mean over the final
 * window, which counts only when the comparator skips cycles in it; settled
 * is 1 only if so and VOUT stays in the band over the whole final window;
-* else t_settle is the run's length, 28 us, a failing figure
+* else t_settle is 28 us, a failing figure, also for a run ended early
 * (benches/settle.inc). Also prints the overshoot above the regulated mean
 * (V) and the worst hv and lv device voltages over the whole start-up
 * (design review DR3), the boost rail's least value once boosting (V, from
@@ -24,13 +27,17 @@ VT2 t2_s 0 0
 VT3 t3_s 0 {vdd}
 CL vout 0 200p
 IL vout 0 50u
-* time step up to 0.5 ns, as the other macro benches
-.tran 0.5n 28u 0 0.5n uic
+* the time as a voltage, for the run's stop conditions (settle_run.inc)
+VTM tsec 0 pwl(0 0 1 1)
+* time step up to 0.5 ns, as the other macro benches; the 0.1 ns print step
+* sets a smaller first step: with 0.5 ns (and 1 or 2 ns) the uic start at
+* ff_hot stopped on "timestep too small" at 5 ps (node xdut.xbst.fa)
+.tran 0.1n 28u 0 0.5n uic
 .control
-save v(vout) v(vdd) v(xdut.skip) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
-+ v(xdut.xpc.xs1.g) v(xdut.xpc.xs2.g) v(xdut.xpc.xs3.g) v(xdut.xpc.xs4.g) v(xdut.xpc.xs5.g)
-+ v(xdut.xpc.xs1.nw) v(xdut.xpc.xs2.nw) v(xdut.xpc.xs3.nw) v(xdut.xpc.xs4.nw) v(xdut.xpc.xs5.nw)
-+ v(xdut.bl1) v(xdut.bl2) v(xdut.su1) v(xdut.su2) v(xdut.xbst.cka) v(xdut.xbst.ckb)
+save v(vout) v(vdd) v(tsec) v(xdut.skip) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
++ v(xdut.xpc.g1) v(xdut.xpc.g2) v(xdut.xpc.g3) v(xdut.xpc.g4) v(xdut.xpc.g5)
++ v(xdut.xpc.w1) v(xdut.xpc.w2) v(xdut.xpc.w3) v(xdut.xpc.w4) v(xdut.xpc.w5)
++ v(xdut.bl1) v(xdut.bl2) v(xdut.xcg.rd1) v(xdut.xcg.rd2) v(xdut.xbst.cka) v(xdut.xbst.ckb)
 + v(xdut.xbst.ckx) v(xdut.xbst.bl1b) v(xdut.xbst.bl2b) v(xdut.xbst.enb) v(xdut.xbst.vb)
 + v(xdut.phi1) v(xdut.phi2) v(xdut.bst1) v(xdut.bst2) v(xdut.fb) v(vref)
 + v(xdut.xdv.tap0) v(xdut.xdv.tap1) v(xdut.xdv.tap2) v(xdut.xdv.tap3) v(xdut.xdv.tap4)
@@ -39,11 +46,13 @@ save v(vout) v(vdd) v(xdut.skip) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(
 + v(xdut.xdv.tap15) v(xdut.xdv.m0_0) v(xdut.xdv.m0_1) v(xdut.xdv.m0_2) v(xdut.xdv.m0_3)
 + v(xdut.xdv.m0_4) v(xdut.xdv.m0_5) v(xdut.xdv.m0_6) v(xdut.xdv.m0_7) v(xdut.xdv.m1_0)
 + v(xdut.xdv.m1_1) v(xdut.xdv.m1_2) v(xdut.xdv.m1_3) v(xdut.xdv.m2_0) v(xdut.xdv.m2_1)
-run
-let cycles = 560
+let t_arm = 0.5e-6
+let t_after = 3e-6
+let t_max = 28e-6
+.include benches/settle_run.inc
+let cycles = t_end/50e-9
 .include benches/profile.inc
 let t_en = 100e-9
-let t_end = 28e-6
 let t_fin = 2e-6
 .include benches/settle.inc
 let tm0 = t_en
@@ -51,9 +60,9 @@ let tm1 = t_end
 .include benches/stress.inc
 .include benches/lv_stress.inc
 * S5 in start-up (DR14): its |Vgs| and its gate-boost PMOS's oxide
-let vgs5 = max(v(xdut.xpc.n4)-v(xdut.xpc.xs5.g), v(vout)-v(xdut.xpc.xs5.g))
+let vgs5 = max(v(xdut.xpc.n4)-v(xdut.xpc.g5), v(vout)-v(xdut.xpc.g5))
 meas tran vgs_s5_max max vgs5 from=$&tm0 to=$&tm1
-let vox5 = max(abs(v(xdut.xpc.n4)-v(xdut.xpc.xs5.g)), abs(v(xdut.xpc.n4)-v(vout)))
+let vox5 = max(abs(v(xdut.xpc.n4)-v(xdut.xpc.g5)), abs(v(xdut.xpc.n4)-v(vout)))
 meas tran vox_mb5_max max vox5 from=$&tm0 to=$&tm1
 meas tran vb_min_boosting min v(xdut.xbst.vb) from=1e-6 to=$&tm1
 .endc

@@ -26,12 +26,12 @@ XC4A N4 PHI2 cap_cmim w=36.4u l=36.4u
 XC4B N4 PHI2 cap_cmim w=36.4u l=36.4u
 XC4C N4 PHI2 cap_cmim w=36.4u l=36.4u
 XC4D N4 PHI2 cap_cmim w=36.4u l=36.4u
-* Transfer switches (IN OUT BST CTL VSS; sizes: pump_switch's header). S5
+* Transfer switches (IN OUT BST CTL VSS G NW; sizes: pump_switch's header). S5
 * has its own, smaller boost ratio on a wider switch (design review DR14).
 * Drawn by layout/pump_core.py, which reads these sizes.
-XS1 VDD N1 BST1 PHI2 VSS pump_switch ws=24u wb=12u cb=18u
-XS2 N1 N2 BST2 N1 VSS pump_switch ws=24u wb=12u cb=18u
-XS3 N2 N3 BST1 N2 VSS pump_switch ws=24u wb=12u cb=18u
-XS4 N3 N4 BST2 N3 VSS pump_switch ws=24u wb=12u cb=18u
-XS5 N4 VOUT BST1 N4 VSS pump_switch ws=32u wb=16u cb=13u
+XS1 VDD N1 BST1 PHI2 VSS G1 W1 pump_switch ws=24u wb=12u cb=18u
+XS2 N1 N2 BST2 N1 VSS G2 W2 pump_switch ws=24u wb=12u cb=18u
+XS3 N2 N3 BST1 N2 VSS G3 W3 pump_switch ws=24u wb=12u cb=18u
+XS4 N3 N4 BST2 N3 VSS G4 W4 pump_switch ws=24u wb=12u cb=18u
+XS5 N4 VOUT BST1 N4 VSS G5 W5 pump_switch ws=32u wb=16u cb=13u
 .ends pump_core

@@ -10,9 +10,11 @@
 * CTL is IN for S2 to S5 and PHI2 for S1 (design review DR1).
 * Charge flows from IN to OUT while the switch conducts.
 *
-* Ports: IN OUT BST CTL VSS (VSS is the substrate; the well's junction to it
-* and the wiring come from the drawn core's extraction)
-.subckt pump_switch IN OUT BST CTL VSS ws=24u wb=12u cb=18u
+* Ports: IN OUT BST CTL VSS G NW (VSS is the substrate; the well's junction
+* to it and the wiring come from the drawn core's extraction). G and NW are
+* ports so that pump_core names them (G1..G5, W1..W5): the benches probe the
+* same node names in the schematic and in the extracted core, which is flat.
+.subckt pump_switch IN OUT BST CTL VSS G NW ws=24u wb=12u cb=18u
 * Size parameters (set per instance in pump_core): ws the switch's width, wb
 * the gate-boost PMOS's width, cb the boost cap's side (square cap_cmim).
 * Transfer switch, ws / 0.5 um (24 um for S1 to S4, 32 um for S5): the gate

@@ -81,7 +81,9 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
    * - DR16
      - CI time from the measured cost: 6.2 s a cycle, 100 minutes for the locked rows.
      - serious
-     - time step capped at 0.5 ns instead of 0.2 ns, only measured nodes saved; klu and looser
-       tolerances were tried and dropped (design notes, note 17). 2 s a cycle is not reached.
+     - time step capped at 0.5 ns instead of 0.2 ns, only measured nodes saved; the startup
+       bench ends 3 us after the loop first skips a cycle (28 us only when it never does);
+       klu, looser tolerances and a looser truncation test were tried and dropped (design
+       notes, notes 17 and 20). 2 s a cycle is not reached (unmet).
      - README, section Simulation speed: the regulation bench's time points a cycle (printed by
        each macro bench as points_per_cycle), seconds a cycle and CI's wall time.

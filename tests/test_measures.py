@@ -348,3 +348,50 @@ def test_trim_deck_runs_at_the_signoff_tolerance_first():
     deck = trim_bench.make_deck(HEADER + ".option method=gear\n", "cells.sp", 8)
     assert not re.search(r"^\s*\.options?\s.*reltol", deck, re.I | re.M)
     assert len(re.findall(r"^\.option reltol=1e-4$", trim_bench.tighter(deck), re.M)) == 1
+
+
+# --- settle_run.inc: the start-up run ends once regulation has been shown ----
+SKIP_FROM_4US = "pulse(0 1.2 4u 1n 1n 49n 400n)"
+VOUT_RUN = "pwl(0 0 4u 3.0 4.4u 3.0 4.45u 3.1 4.55u 3.1 4.6u 3.0 15u 3.0)"
+
+
+def run_settle_run(tmp_path, vout=VOUT_RUN, skip=SKIP_FROM_4US):
+    return run_case(tmp_path, "settle_run_known.sp", {
+        "SETTLE_RUN_INC": ROOT / "benches" / "settle_run.inc",
+        "SETTLE_INC": ROOT / "benches" / "settle.inc", "VOUT_WAVE": vout, "SKIP_WAVE": skip})
+
+
+def test_settle_run_stops_after_first_skip(tmp_path):
+    out = run_settle_run(tmp_path)
+    # 3 us after SKIP's first rise at 4 us (to a 10 ns step), not at 15 us
+    # and not 3 us after EN or after the arming time
+    assert figure(out, "t_end") == pytest.approx(7.0e-6, abs=0.03e-6)
+    assert figure(out, "settled") == 1
+    # VOUT last leaves the band (3.06 V) at 4.57 us on its way down; less EN
+    assert figure(out, "t_settle") == pytest.approx(4.465, abs=0.015)
+
+
+def test_settle_run_cut_short_and_unsettled_fails_with_t_max(tmp_path):
+    # the excursion at 6.0 to 6.2 us lies in the final window (5 to 7 us) of
+    # the shortened run: not settled, and the figure is t_max (15 us), not the
+    # shortened run's 7 us, which would pass a 25 us limit scaled down
+    out = run_settle_run(tmp_path, VOUT_RUN.replace(
+        "4.4u 3.0 4.45u 3.1 4.55u 3.1 4.6u 3.0", "6.0u 3.0 6.05u 3.1 6.15u 3.1 6.2u 3.0"))
+    assert figure(out, "t_end") == pytest.approx(7.0e-6, abs=0.03e-6)
+    assert figure(out, "settled") == 0
+    assert figure(out, "t_settle") == pytest.approx(15.0, abs=1e-6)
+
+
+def test_settle_run_without_skip_runs_to_the_end_and_fails(tmp_path):
+    out = run_settle_run(tmp_path, skip="0")
+    assert figure(out, "t_end") == pytest.approx(15e-6, abs=1e-9)
+    assert figure(out, "settled") == 0
+    assert figure(out, "t_settle") == pytest.approx(15.0, abs=1e-6)
+
+
+def test_settle_run_ignores_skip_before_arming(tmp_path):
+    # a SKIP glitch at 0.2 us (before t_arm) does not end the run; the first
+    # skip after arming (4 us) does
+    out = run_settle_run(tmp_path, skip="pwl(0 0 0.2u 0 0.201u 1.2 0.25u 1.2 0.251u 0 "
+                         "4u 0 4.001u 1.2 15u 1.2)")
+    assert figure(out, "t_end") == pytest.approx(7.0e-6, abs=0.03e-6)

@@ -44,15 +44,18 @@ VK4 bl1b 0 0
 VK5 bl2b 0 1.2
 VK6 enb 0 0
 .ends
+.subckt fclkgen
+VR1 rd1 0 1.2
+VR2 rd2 0 0
+.ends
 .subckt fmacro
 xdv fdiv
 xbst fboost
+xcg fclkgen
 VP1 phi1 0 LV_PHI1
 VP2 phi2 0 1.2
 VB1 bl1 0 0
 VB2 bl2 0 1.2
-VS1 su1 0 1.2
-VS2 su2 0 0
 VFB fb 0 0.6
 RFB fb 0 1k
 .ends

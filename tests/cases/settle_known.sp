@@ -19,6 +19,7 @@ RD vdd 0 1k
 run
 let t_en = 100e-9
 let t_end = 15e-6
+let t_max = 15e-6
 let t_fin = 2e-6
 .include SETTLE_INC
 .endc

@@ -189,6 +189,41 @@ name the run that made them; each says whether it is schematic or extracted.
   without that line and retry once at 1e-4 after a time-step stop (they need about half the
   time points a cycle at the default: 224 against 497, regulation at tt).
 
+### 20. A looser truncation-error test stopped the regulation bench
+- Seen: to win back the time points that reltol = 1e-4 costs (497 a cycle against 224 at the
+  default, regulation at tt), the regulation deck ran with reltol = 1e-4 and trtol = 70
+  (Newton's test kept tight, the truncation-error test as loose as the default's); at tt it
+  stopped on "timestep too small" at 1.26 us, node vref (`signoff sim` of a copy of the deck,
+  this round).
+- Probable cause (not shown): the looser truncation test lets the step grow into the clock
+  edges, where Newton then fails; the node named is where it gave up.
+- Kept: reltol = 1e-4 with the default trtol in the regulation, headroom and startup decks.
+  The startup bench now ends 3 us after the loop first skips a cycle (note in the README,
+  section Simulation speed), which is where its time went.
+
+### 21. The lv stress counted the SU lines, which no lv device touches
+- Seen: regulation_lv_stress unmet at ff_hot, 1.51 V against 1.45 V (regulation bench,
+  schematic core, clean-clone CI run of 3cede9b); the figure was put down to the PHI lines.
+  A run printing each lv node's extremes (regulation bench at ff_hot with the extracted core,
+  a copy of the deck, this round) showed PHI1 and PHI2 within 1.335 V and -0.026 V, and SU1
+  and SU2 at up to 1.495 V and down to -0.184 V: the senses' hv inverters on VDD couple
+  their gates' 0..VB swing into their drains.
+- Cause: the measure listed SU1 and SU2 as lv nodes. They join only those hv drains and the
+  poly resistor of clkgen's guard delay; the lv gates sit behind 20 kOhm at RD1 and RD2.
+- Fix: the measure reads RD1 and RD2 in place of SU1 and SU2 (benches/lv_stress.inc and
+  its known-answer case). Regulation at ff_hot, schematic core: lv_vmax 1.398 V
+  (`signoff sim signoff/gaterail.toml regulation --corner ff_hot`, this round).
+
+### 22. The uic start at ff_hot stopped at 5 ps
+- Seen: the startup and headroom benches at ff_hot (every node at 0 V, VDD at 1.32 V from
+  the first instant) stopped on "timestep too small" at 5 ps, node xdut.xbst.fa (the
+  doubler's flying-cap top plate), this round; the same deck with 1 ns or 2 ns as the print
+  step stopped the same way.
+- Probable cause (not shown): ngspice's first time step follows the print step, and one
+  from 0.5 ns is too coarse for the doubler's caps charging from 0 V.
+- Fix: the print step is 0.1 ns (the step cap stays 0.5 ns); the first 50 ns then ran at tt,
+  ss_cold and ff_hot.
+
 ## Layout
 
 ### 18. Contact rules in the substrate rings
@@ -197,16 +232,28 @@ name the run that made them; each says whether it is schematic or extracted.
 - Cause: overlapping contact arrays merged into bars.
 - Fix: the ring contacts are drawn in pieces that do not overlap.
 
-### 19. The whole macro with the extracted core stopped on its time step (open, pending)
-- Seen: with pump_core's layout key in the macro configuration (every bench on the extracted
-  core: 61 finger devices and some 150 coupling caps, down to 5 aF) the regulation bench at tt
-  stopped on "timestep too small" at 0.25 us (node vref), the startup bench at ff_hot at
-  1.9 ns (node ck), at ss_cold at 1.5 us (node vref); the operating point of the regulation
-  bench at ss_cold failed. The same benches on the schematic core ran; the pump bench on the
-  extracted core alone ran at all three corners.
-- Cause: not found in the time of this round; the nodes named are the bench's resistor-fed
-  inputs, so the error is where Newton gave up, not its cause.
-- Kept: the macro benches run the schematic core (without its former estimated wire loads,
-  which a drawn block loses; the drawn wiring moves the core's open-loop output by about
-  10 mV at ss_cold, pump bench, schematic against extracted); the drawn core is signed off
-  alone. The item stands in signoff/pending.
+### 19. The whole macro with the extracted core: its operating point fails at 1.08 V (open, pending)
+- Seen, first try: with pump_core's layout key in the macro configuration (every bench on the
+  extracted core: 61 finger devices and 86 coupling caps, down to 5 aF) the regulation bench
+  at tt stopped on "timestep too small" at 0.25 us (node vref), the startup bench at ff_hot at
+  1.9 ns (node ck), at ss_cold at 1.5 us (node vref).
+- Probable cause of that part (not shown by a run of its own): the benches named the
+  switches' gates and wells inside the switch subcircuit (xs1.g, xs1.nw), which the flat
+  extraction does not have, so the precharge could not hold them. Fix: pump_switch takes its gate and well as ports (G, NW) and
+  pump_core names them G1..G5 and W1..W5, the names the extraction keeps; the benches read
+  and precharge those.
+- Seen after the fix (`signoff sim` with a copy of the macro configuration that has the
+  layout key, this round): the regulation bench runs at tt (vout_mean 3.0007 V, ripple_pp
+  71.5 mV, efficiency 38.2 %, idd 0.331 mA, hv 2.34 V) and at ff_hot (3.0031 V, 63.6 mV,
+  33.5 %, 0.340 mA, hv 2.55 V), within 1.4 mV of ripple and 0.7 points of efficiency of the
+  schematic core. At ss_cold its operating point fails: every node goes to NaN from the first
+  gmin step, then source stepping and the transient operating point fail. The same deck with
+  the coupling caps removed, with the drawn diffusion areas removed, with gmin = 1e-10, at
+  27 C, or at the tt process with 0 C and 1.08 V fails the same way; at tt with 1.2 V and
+  27 C and at ff_hot with 1.32 V it runs.
+- Cause: not found in this round; it follows the 1.08 V supply, not the coupling caps or the
+  junction areas.
+- Kept: the macro benches run the schematic core (without estimated wire loads, which a drawn
+  block loses); the drawn core is signed off alone (signoff/pump_core.toml) and the two runs
+  above stand for the macro with it. The item stays in signoff/pending.
+
