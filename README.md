@@ -13,8 +13,8 @@ cross-coupled hv voltage doubler on the gated clock, precharged to VDD before th
 with level shifters, hv BST drivers and far-end senses that clkgen waits for before a PHI
 falls). The pump core is drawn by a short KLayout script from the kit's PCells and signs off
 alone (DRC clean, LVS match, extracted open-loop output 3.75 V at ss_cold). The whole-macro
-benches still run the core's schematic: with the extracted core they stopped on their time
-step (doc/design-notes.md, note 19). The compact model, the controller's logic checks and
+benches still run the core's schematic: with the extracted core the regulation bench runs at
+tt and ff_hot, but its operating point fails at ss_cold (doc/design-notes.md, note 19). The compact model, the controller's logic checks and
 the datasheet are not built. Everything not met or not built is listed in signoff/pending.
 
 ## Block diagram
