@@ -53,33 +53,40 @@ the datasheet are not built. Everything not met or not built is listed in signof
 
 Each figure names its run; "schematic" means the whole macro with the pump core's schematic
 (no estimated wire loads, design notes note 19), "extracted" the drawn core's extraction.
-The regulation rows come from the regulation runs of a clean-clone CI run of commit 3cede9b
-(`bash .ci/run`, stopped after them to take the trim bench's tolerance change; the regulation
-deck is the same at the last commit); the others from `signoff sim signoff/gaterail.toml BENCH
---corner CORNER` on the commits of this round, as said.
+"CI d8a5bf0" is the clean-clone CI run of commit d8a5bf0 (`bash .ci/run`, empty HOME, eight
+cores), whose figures were read from its run folders; the benches of the later commits are the
+same.
 
 | row | limit | figure (corner), run | netlist |
 |---|---|---|---|
-| function_tt / function, mean output, code 8 | 2.85 to 3.15 V / 2.76 to 3.33 V | 3.0007 V (tt), 3.0004 V (ss_cold), 3.0031 V (ff_hot) | schematic |
-| ripple | 120 mV (stretch 60) | 70.1 mV (tt), 73.9 mV (ss_cold), 63.6 mV (ff_hot): stretch unmet | schematic |
-| efficiency | 22 % (stretch 30 % at tt) | 38.9 % (tt), 43.3 % (ss_cold), 34.0 % (ff_hot), over whole limit cycles with the decap's stored energy | schematic |
-| supply current, tt | 0.8 mA | 0.324 mA | schematic |
-| regulation_hv_stress / regulation_lv_stress | 3.3 V / 1.45 V | 2.35 / 1.40 V (tt), 2.11 / 1.25 V (ss_cold), 2.57 / 1.51 V (ff_hot: lv unmet) | schematic |
-| open loop, ss_cold, nominal | >= 0.1 V (mean - 3 sigma of 16) | 0.516 V margin, still rising at 0.72 V/us at the end of the window; switch \|Vgs\| 1.55 to 1.77 V (headroom, nominal sample, with the extracted core, commit 419c010 state) | extracted |
+| function_tt / function, mean output, code 8 | 2.85 to 3.15 V / 2.76 to 3.33 V | 3.0007 V (tt), 3.0004 V (ss_cold), 3.0031 V (ff_hot): CI d8a5bf0 | schematic |
+| function, extracted core | as above | 3.0007 V (tt), 3.0031 V (ff_hot); ss_cold: the operating point fails (note 19): `signoff sim` of a copy of the configuration with the layout key | extracted |
+| ripple | 120 mV (stretch 60) | 70.1 mV (tt), 73.9 mV (ss_cold), 63.6 mV (ff_hot): CI d8a5bf0; stretch unmet | schematic |
+| efficiency | 22 % (stretch 30 % at tt) | 38.9 % (tt), 43.3 % (ss_cold), 34.0 % (ff_hot), over whole limit cycles with the decap's stored energy: CI d8a5bf0 | schematic |
+| supply_current, tt | 0.8 mA | 0.324 mA: CI d8a5bf0 | schematic |
+| regulation_hv_stress / regulation_lv_stress | 3.3 V / 1.45 V | 2.35 / 1.31 V (tt), 2.11 / 1.21 V (ss_cold), 2.57 / 1.40 V (ff_hot): CI d8a5bf0 | schematic |
+| vout_trimmed, twelve points | 2.94 to 3.06 V | 2.9916 to 3.0118 V (ff_hot 1.08 V 0 C to ss_cold 1.32 V 100 C): CI d8a5bf0 | schematic |
+| trim_mismatch, 8 samples at tt | -2 to 2 % | 0.19 to 0.59 % for seven samples; sample 5 has no figure (its untrimmed run stopped on its time step twice): unmet, pending; CI d8a5bf0 | schematic |
+| open_loop, ss_cold, 16 samples | mean - 3 sigma >= 0.1 V | 0.5555 V mean, sigma 4.6 mV: 0.542 V; CI d8a5bf0 | schematic |
+| switch_vgs_s1..s5, ss_cold (plan's 1.5 V) | >= 1.5 V | 1.81, 1.59, 1.59, 1.60, 1.75 V (least of 16 samples): CI d8a5bf0 | schematic |
+| startup, ss_cold | <= 25 us | STARTUP_SS | schematic |
+| startup_hv_stress | <= 3.3 V | STARTUP_HV | schematic |
 | core_open_loop (pump_core alone) | >= 3.1 V | 3.748 V (ss_cold), 4.163 V (tt), 4.496 V (ff_hot): `signoff run signoff/pump_core.toml`, SIGNOFF PASS | extracted |
-| boost_rail, VB's minimum | >= 1.9 V (project row) | 1.94 V (ss_cold), 2.15 V (tt), 2.33 V (ff_hot): boost bench | boost schematic, core extracted |
-| clkgen_window | >= 12 ns (project row) | 17.3 ns (tt), 11.6 ns (ss_cold, unmet), 19.2 ns (ff_hot): clkgen bench with the boost block | schematic |
-| clkgen_spacing (BST at 75 % of VB before PHI falls) | >= 1.5 ns | 2.34 ns (tt), 3.88 ns (ss_cold), 1.64 ns (ff_hot) | schematic |
-| vout_trimmed, mean output after trim | 2.94 to 3.06 V | 2.996 to 3.007 V at the four points of tt, 3.000 V at ss_cold 1.08 V 0 C: trim runs of the clean-clone CI run of 320bc17, read while it ran; its other points not seen | schematic |
-| startup, open-loop mismatch, trim mismatch | see signoff/pending and CI | not seen to finish in this round | schematic |
+| boost_rail, VB's minimum | >= 1.9 V (project row) | 1.96 V (ss_cold), 2.16 V (tt), 2.34 V (ff_hot): CI d8a5bf0 | schematic |
+| clkgen_window | >= 12 ns (project row) | 17.4 ns (tt), 11.95 ns (ss_cold, unmet, pending), 19.2 ns (ff_hot): CI d8a5bf0 | schematic |
+| clkgen_spacing (BST at 75 % of VB before PHI falls) | >= 1.5 ns | 2.28 ns (tt), 3.64 ns (ss_cold), 1.62 ns (ff_hot): CI d8a5bf0 | schematic |
+| divider_step | -3 to 3 % | -0.50 % (tt), -34.4 % (ss_cold, unmet, pending), 0.08 % (ff_hot): CI d8a5bf0 | schematic |
+| comparator_decision | <= 10 ns | 2.43 ns (tt), 3.25 ns (ss_cold), 3.39 ns (ff_hot): CI d8a5bf0 | schematic |
 
-Crossings (`make crossings`, doc/crossings.md, schematic): every block's rows hold at slow
-transistors with fast passives (1.08 V, 0 C), fast at 1.08 V and 100 C, and fast at 1.32 V and
-100 C with slow passives, but for divider_step at the first (-33.5 %, as at ss_cold).
+Crossings (`make crossings`, doc/crossings.md, schematic, an earlier commit of this round):
+every block's rows hold at slow transistors with fast passives (1.08 V, 0 C), fast at 1.08 V
+and 100 C, and fast at 1.32 V and 100 C with slow passives, but for divider_step at the first
+(-33.5 %, as at ss_cold).
 
 The drawn core (doc/pump_core_layout.png): 196.0 um x 233.8 um = 45,832 um2; DRC: no
 violation (the kit's deck; density and antenna rules not run), LVS: 41 devices and 7 ports
-match; `make rules` (own LU.b and wide-metal spacing measures): no violation.
+match (`signoff run signoff/pump_core.toml` on this round's last circuit); `make rules` (own
+LU.b and wide-metal spacing measures): no violation.
 
 ## Sign-off
 
