@@ -69,7 +69,9 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
      - serious
      - S5 has its own boost cap, k about 0.6, and a wider switch (32 um).
      - startup bench prints vgs_s5_max and vox_mb5_max (S5's gate-boost PMOS) at every
-       corner; both are inside hv_vmax, held to 3.3 V by row startup_hv_stress.
+       corner; both are inside hv_vmax, held to 3.3 V by row startup_hv_stress. Clean-clone
+       CI run of d8a5bf0: S5's |Vgs| at most 2.65 V (tt), 2.42 V (ss_cold), 2.76 V (ff_hot);
+       hv_vmax 2.99, 2.44, 3.27 V.
    * - DR15
      - Start-up from a discharged boost rail deadlocks: no BST edge can rise with VB at 0.
      - serious
@@ -77,7 +79,9 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
        NMOS, its well on max(VDD, VB)); the doubler runs on CLKG, not on the BST sequence
        (design notes, note 13).
      - startup bench from every node at 0 V (VB included) at every corner: row startup
-       (ss_cold) and startup_hv_stress; it prints vb_min_boosting.
+       (ss_cold) and startup_hv_stress; it prints vb_min_boosting. Clean-clone CI run of
+       d8a5bf0: settled in 6.87 us at ss_cold (5.56 us tt, 5.26 us ff_hot), VB at least 1.94 V
+       once boosting.
    * - DR16
      - CI time from the measured cost: 6.2 s a cycle, 100 minutes for the locked rows.
      - serious
@@ -85,5 +89,6 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
        bench ends 3 us after the loop first skips a cycle (28 us only when it never does);
        klu, looser tolerances and a looser truncation test were tried and dropped (design
        notes, notes 17 and 20). 2 s a cycle is not reached (unmet).
-     - README, section Simulation speed: the regulation bench's time points a cycle (printed by
-       each macro bench as points_per_cycle), seconds a cycle and CI's wall time.
+     - README, sections Simulation speed and CI: clean-clone CI run of d8a5bf0, 93 minutes on
+       eight cores; regulation at tt 8.8 s a cycle and startup at tt 12.1 s a cycle with
+       seven other runs on the machine; some 4 to 5 hours on two cores (unmet).

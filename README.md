@@ -65,12 +65,12 @@ same.
 | efficiency | 22 % (stretch 30 % at tt) | 38.9 % (tt), 43.3 % (ss_cold), 34.0 % (ff_hot), over whole limit cycles with the decap's stored energy: CI d8a5bf0 | schematic |
 | supply_current, tt | 0.8 mA | 0.324 mA: CI d8a5bf0 | schematic |
 | regulation_hv_stress / regulation_lv_stress | 3.3 V / 1.45 V | 2.35 / 1.31 V (tt), 2.11 / 1.21 V (ss_cold), 2.57 / 1.40 V (ff_hot): CI d8a5bf0 | schematic |
-| vout_trimmed, twelve points | 2.94 to 3.06 V | 2.9916 to 3.0118 V (ff_hot 1.08 V 0 C to ss_cold 1.32 V 100 C): CI d8a5bf0 | schematic |
+| vout_trimmed, twelve points | 2.94 to 3.06 V | 2.9916 to 3.0118 V at eleven points (ff_hot 1.08 V 0 C to ss_cold 1.32 V 100 C); ss_cold 1.32 V 0 C has no figure (its trimmed run's operating point failed at both tolerances): unmet, pending; CI d8a5bf0 | schematic |
 | trim_mismatch, 8 samples at tt | -2 to 2 % | 0.19 to 0.59 % for seven samples; sample 5 has no figure (its untrimmed run stopped on its time step twice): unmet, pending; CI d8a5bf0 | schematic |
 | open_loop, ss_cold, 16 samples | mean - 3 sigma >= 0.1 V | 0.5555 V mean, sigma 4.6 mV: 0.542 V; CI d8a5bf0 | schematic |
 | switch_vgs_s1..s5, ss_cold (plan's 1.5 V) | >= 1.5 V | 1.81, 1.59, 1.59, 1.60, 1.75 V (least of 16 samples): CI d8a5bf0 | schematic |
-| startup, ss_cold | <= 25 us | STARTUP_SS | schematic |
-| startup_hv_stress | <= 3.3 V | STARTUP_HV | schematic |
+| startup, ss_cold | <= 25 us | 6.87 us (ss_cold; settled, skipping in the final window; run ended at 10.33 us); also 5.56 us (tt), 5.26 us (ff_hot): CI d8a5bf0 | schematic |
+| startup_hv_stress (with S5's \|Vgs\|, DR14) | <= 3.3 V | 2.99 V (tt), 2.44 V (ss_cold), 3.27 V (ff_hot); S5's largest \|Vgs\| 2.65, 2.42, 2.76 V; VB's least once boosting 2.17, 1.94, 2.34 V: CI d8a5bf0 | schematic |
 | core_open_loop (pump_core alone) | >= 3.1 V | 3.748 V (ss_cold), 4.163 V (tt), 4.496 V (ff_hot): `signoff run signoff/pump_core.toml`, SIGNOFF PASS | extracted |
 | boost_rail, VB's minimum | >= 1.9 V (project row) | 1.96 V (ss_cold), 2.16 V (tt), 2.34 V (ff_hot): CI d8a5bf0 | schematic |
 | clkgen_window | >= 12 ns (project row) | 17.4 ns (tt), 11.95 ns (ss_cold, unmet, pending), 19.2 ns (ff_hot): CI d8a5bf0 | schematic |
@@ -110,23 +110,33 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 
 The whole macro is about 470 PSP devices (controller 208 transistors, clkgen 102, divider 68,
 boost 47, comparator 32, pump 20, clock buffer 8). The macro benches cap the time step at
-0.5 ns (half a clock edge) instead of the first cut's 0.2 ns and save only measured nodes;
-each prints points_per_cycle. Profile of the regulation bench at tt (ngspice's rusage): 373
-time points, 1560 iterations and 63 rejected steps a cycle at 0.2 ns, 3.55 s a cycle (40
-cycles, before the boost block); at 0.5 ns 288 time points (224 accepted), 1260 iterations and 64
-rejected steps a cycle, 220 s for 60 cycles, 3.7 s a cycle with seven other simulations on the machine
-(commit 82887a1 with the pin wiring, default reltol). The 2 s a cycle of design review DR16 is
-not reached: device evaluation is about 85 % of the time. The regulation, headroom and startup decks run at
-reltol = 1e-4, which they need (design notes, note 17): regulation at tt then takes 497 time
-points a cycle and 436 s for 60 cycles, 7.3 s a cycle with seven other simulations on the
-machine (clean-clone CI run of 3cede9b). The trim runs take the regulation deck at the default
-tolerance and retry once at 1e-4.
-Accuracy, regulation at tt before the boost block (60 cycles, 0.5 ns against a tenth of the
-step with reltol = 1e-4): vout_mean +0.04 mV, ripple_pp +0.94 mV (+1.9 %), efficiency +0.16
-points, idd -0.23 %.
-The regulation bench runs 60 cycles (whole limit cycles need them), headroom 40, startup 560
-(28 us: the 25 us limit, a 2 us final window and a margin). CI's wall time: see the end of
-this file.
+0.5 ns (half a clock edge) instead of the first cut's 0.2 ns, save only measured nodes and
+print points_per_cycle and ngspice's rusage. They run at reltol = 1e-4, which they need
+(design notes, note 17); a looser truncation test at that tolerance (trtol = 70) stopped the
+regulation bench (note 20). The trim runs take the regulation deck at the default tolerance
+and retry once at 1e-4.
+
+Cost, clean-clone CI run of d8a5bf0 (eight cores, eight simulations at a time), ngspice's
+transient analysis time:
+- regulation at tt: 60 cycles, 497 accepted time points a cycle (684 with the 187 rejected),
+  2510 Newton iterations a cycle; 525 s, 8.8 s a cycle.
+- startup at tt: the run ends 3 us after the loop first skips a cycle (benches/settle_run.inc;
+  28 us only when it never does), here at 8.88 us, 178 cycles; 669 time points a cycle;
+  2147 s, 12.1 s a cycle.
+- All 79 ngspice runs of gaterail's sign-off together: 33,100 s of transient analysis
+  (9.2 h, each measured while seven others ran), so some 4 to 5 hours on two cores against
+  the 120-minute limit.
+
+The 2 s a cycle (3 s for start-up) of design review DR16 is not reached, by a factor of about
+four: device evaluation of the PSP models is most of the time (85 % in a profile of commit
+82887a1), and the tolerance the benches
+need doubles the time points a cycle (224 at the default).
+
+Accuracy of the 0.5 ns step, regulation at tt with the extracted core, against a run at a tenth
+of the step (both at reltol = 1e-4; `signoff sim` of copies of the configuration and deck,
+this round): vout_mean 3.0007 V in both (under 0.1 mV apart), ripple_pp 71.548 against
+71.529 mV (+0.03 %), efficiency 38.161 against 38.075 % (+0.09 points), idd 0.33107 against
+0.33179 mA (-0.22 %); 491 against 1229 time points a cycle.
 
 ## Documents
 
@@ -137,13 +147,14 @@ this file.
 
 ## CI
 
-A clean-clone run (`git clone` of main beside shared/, empty HOME, CI=true, `bash .ci/run`)
-was started on the last code commit, 320bc17, and had not ended when this was written; its
-verdict and wall time are not recorded here. Earlier clean-clone runs of this round were
-stopped to take fixes: the drawn core's GDS not built before sign-off (d0343ad), the startup
-and headroom benches stopping on their time step (82887a1), the regulation bench's operating
-point at ss_cold (b51b93a), the trim runs' tolerance (3cede9b), a failing test (e33c259) and a
-fault patch that no longer applied (d9f7264). From the parts that ran, a whole run is
-estimated at 100 minutes on 8 cores (the 28 us startup runs at reltol = 1e-4 start after the
-trim runs), near the 120-minute limit, and far over it on 2 cores: the macro is at 3.7 to
-7.3 s a clock cycle, not the 2 s of design review DR16.
+Clean-clone runs (`git clone` of main beside shared/, empty HOME, CI=true, `bash .ci/run`,
+eight cores):
+- d8a5bf0: SIGNOFF FAIL after 5585 s (93 minutes). Every locked row ran; all that failed was
+  on the pending list but for two rows whose runs gave no figure: trim_mismatch (sample 5's
+  untrimmed run stopped on its time step at both tolerances) and vout_trimmed (the trimmed
+  run at ss_cold, 1.32 V, 0 C: its operating point failed at both tolerances). Both now stand
+  in signoff/pending. The 1 of 1 planted fault was caught.
+- 3267499 (the pending rows above added): running when this was written.
+The startup runs start last (signoff runs the benches in the specification's order) and took
+46 minutes of the 93 at ss_cold. On two cores a whole run would take some 4 to 5 hours (see
+Simulation speed), far over the 120-minute limit: design review DR16 is not met.

@@ -224,6 +224,17 @@ name the run that made them; each says whether it is schematic or extracted.
 - Fix: the print step is 0.1 ns (the step cap stays 0.5 ns); the first 50 ns then ran at tt,
   ss_cold and ff_hot.
 
+### 23. Two trim runs give no figure (open, pending)
+- Seen (clean-clone CI run of d8a5bf0): trim_mismatch's sample 5 at tt: the untrimmed run
+  stopped on "timestep too small" at the default tolerance, and its retry at reltol = 1e-4
+  at 2.58 us, node vref. vout_trimmed at ss_cold, 1.32 V, 0 C: the trimmed run's operating
+  point (precharge held) failed at both tolerances. At 10 of the other 18 points and samples
+  one run or both needed the retry, and passed with it.
+- Cause: not found in this round. Node vref carries the 2 pF cap_cmim of the VREF filter,
+  whose model puts some 55 mOhm in series with it (a time constant near 0.1 fs); that such a
+  node stops the step is a guess, not shown.
+- Kept: both rows stand in signoff/pending with the figures of the other points and samples.
+
 ## Layout
 
 ### 18. Contact rules in the substrate rings
