@@ -154,7 +154,9 @@ eight cores):
   untrimmed run stopped on its time step at both tolerances) and vout_trimmed (the trimmed
   run at ss_cold, 1.32 V, 0 C: its operating point failed at both tolerances). Both now stand
   in signoff/pending. The 1 of 1 planted fault was caught.
-- 3267499 (the pending rows above added): running when this was written.
+- 3267499 (the pending rows above added): green, exit 0, after 5772 s (96 minutes): gaterail
+  SIGNOFF OPEN (25 of 35 spec items passed, all that failed on the pending list, the planted
+  fault caught), pump_core SIGNOFF PASS. Startup at ss_cold ran as in d8a5bf0.
 The startup runs start last (signoff runs the benches in the specification's order) and took
 46 minutes of the 93 at ss_cold. On two cores a whole run would take some 4 to 5 hours (see
 Simulation speed), far over the 120-minute limit: design review DR16 is not met.
