@@ -78,7 +78,7 @@ same.
 | divider_step | -3 to 3 % | -0.50 % (tt), -34.4 % (ss_cold, unmet, pending), 0.08 % (ff_hot): CI d8a5bf0 | schematic |
 | comparator_decision | <= 10 ns | 2.43 ns (tt), 3.25 ns (ss_cold), 3.39 ns (ff_hot): CI d8a5bf0 | schematic |
 
-Crossings (`make crossings`, doc/crossings.md, schematic, an earlier commit of this round):
+Crossings (`make crossings`, doc/crossings.md, schematic, run on the tree committed as 7d81298):
 every block's rows hold at slow transistors with fast passives (1.08 V, 0 C), fast at 1.08 V
 and 100 C, and fast at 1.32 V and 100 C with slow passives, but for divider_step at the first
 (-33.5 %, as at ss_cold).
