@@ -12,6 +12,11 @@
 * plates start at VDD, as the precharge holds them while BOOSTEN is low (in
 * DC a top plate is otherwise held by no device: the operating point failed
 * at ss_cold without them).
+* noopiter: the operating point goes straight to gmin stepping. With the
+* extracted core the plain Newton start ran every node to NaN at 1.08 V and
+* the gmin and source stepping that followed it failed too (design notes,
+* note 19); gmin stepping from the start solves it.
+.option noopiter
 .ic v(vout)=3.0
 + v(xdut.xpc.n1)={vdd+0.06*(3-vdd)} v(xdut.xpc.n2)={vdd+0.39*(3-vdd)}
 + v(xdut.xpc.n3)={vdd+0.52*(3-vdd)} v(xdut.xpc.n4)={vdd+0.88*(3-vdd)}

@@ -249,63 +249,14 @@ def test_deck_sets_the_code():
     assert ".include benches/" not in deck  # project includes are written in place
 
 
-def test_retry_only_on_a_time_step_failure():
-    assert trim_bench.timestep_failure(
-        "doAnalyses: TRAN:  Timestep too small; time = 6e-07, timestep = 2.5e-22")
-    assert not trim_bench.timestep_failure("Error: no such vector as vout")
-    assert not trim_bench.timestep_failure("")
+def test_deck_keeps_its_own_tolerance():
+    # the trim runs take the regulation deck's reltol = 1e-4, once and only once
+    deck = trim_bench.make_deck(HEADER, "/x/cells.spice", 8)
+    assert [l for l in deck.splitlines() if "reltol" in l and l.startswith(".option")] == \
+        [".option reltol=1e-4"]
 
 
-def test_tighter_sets_reltol_after_the_header_options():
-    deck = "* t\n.lib x mos_tt\n.option seed=1 method=gear\n.temp 27\nR1 a 0 1\n"
-    lines = trim_bench.tighter(deck).splitlines()
-    assert lines[lines.index(".option seed=1 method=gear") + 1] == ".option reltol=1e-4"
-    with pytest.raises(trim_bench.BenchError):
-        trim_bench.tighter("* no options\nR1 a 0 1\n")
-
-
-# --- trim bench: the retry count comes back from run() ------------------------
-def fake_run_once(outcomes):
-    """A stand-in for run_once: each call takes the next outcome, a vout_mean
-    or an error message to raise; returns it and the names it was called with."""
-    calls = []
-
-    def run_once(deck, name, workdir):
-        calls.append(name)
-        outcome = outcomes[len(calls) - 1]
-        if isinstance(outcome, str):
-            raise trim_bench.BenchError(f"{name}: ngspice failed (exit 1): {outcome}")
-        return outcome
-    return run_once, calls
-
-
-STEP_FAIL = "doAnalyses: TRAN:  Timestep too small; time = 6e-07, timestep = 2.5e-22"
-
-
-def test_run_returns_no_retry(monkeypatch, tmp_path):
-    stub, calls = fake_run_once([2.98])
-    monkeypatch.setattr(trim_bench, "run_once", stub)
-    assert trim_bench.run("* d\n.option x\n", "untrimmed", tmp_path) == (2.98, 0)
-    assert calls == ["untrimmed"]
-
-
-def test_run_returns_one_retry_after_a_time_step_failure(monkeypatch, tmp_path):
-    stub, calls = fake_run_once([STEP_FAIL, 3.01])
-    monkeypatch.setattr(trim_bench, "run_once", stub)
-    assert trim_bench.run("* d\n.option x\n", "trimmed", tmp_path) == (3.01, 1)
-    assert calls == ["trimmed", "trimmed_reltol"]
-
-
-@pytest.mark.parametrize("outcomes", [["Error: no such vector"], [STEP_FAIL, STEP_FAIL]])
-def test_run_fails_on_other_errors_and_a_second_failure(monkeypatch, tmp_path, outcomes):
-    stub, _ = fake_run_once(outcomes)
-    monkeypatch.setattr(trim_bench, "run_once", stub)
-    with pytest.raises(trim_bench.BenchError):
-        trim_bench.run("* d\n.option x\n", "untrimmed", tmp_path)
-
-
-@pytest.mark.parametrize("retries, total", [((0, 0), 0), ((1, 0), 1), ((0, 1), 1), ((1, 1), 2)])
-def test_main_prints_the_sum_of_retries(monkeypatch, tmp_path, capsys, retries, total):
+def test_main_fails_when_a_run_fails(monkeypatch, tmp_path, capsys):
     header = tmp_path / "header.sp"
     header.write_text(HEADER)
     netlist = tmp_path / "cells.spice"
@@ -313,12 +264,28 @@ def test_main_prints_the_sum_of_retries(monkeypatch, tmp_path, capsys, retries, 
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    results = iter([(3.0, retries[0]), (3.0, retries[1])])
-    monkeypatch.setattr(trim_bench, "run", lambda deck, name, workdir: next(results))
+
+    def run_once(deck, name, workdir):
+        raise trim_bench.BenchError(f"{name}: ngspice failed (exit 1): timestep too small")
+    monkeypatch.setattr(trim_bench, "run_once", run_once)
+    assert trim_bench.main() == 1
+    assert "untrimmed" in capsys.readouterr().err
+
+
+def test_main_prints_code_and_error(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.sp"
+    header.write_text(HEADER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    results = iter([3.0, 3.03])
+    monkeypatch.setattr(trim_bench, "run_once", lambda deck, name, workdir: next(results))
     assert trim_bench.main() == 0
     out = capsys.readouterr().out
-    assert figure(out, "retries") == total
     assert figure(out, "code") == 8
+    assert figure(out, "error_pct") == pytest.approx(1.0)
 
 
 # --- slope.inc: VOUT still moving in the headroom window ---------------------
@@ -339,15 +306,6 @@ def test_slope_without_window_gives_no_figure(tmp_path):
     text = out.stdout + out.stderr
     assert re.search(r"error", text, re.I)
     assert not re.search(r"^vout_slope\s*=\s*[-+0-9.]", text, re.M)
-
-
-def test_trim_deck_runs_at_the_signoff_tolerance_first():
-    # the regulation deck carries its own reltol line; the trim run leaves it
-    # out, and tighter() puts reltol=1e-4 back after a time-step stop
-    assert re.search(r"^\.option reltol=1e-4", (ROOT / "benches" / "regulation.sp").read_text(), re.M)
-    deck = trim_bench.make_deck(HEADER + ".option method=gear\n", "cells.sp", 8)
-    assert not re.search(r"^\s*\.options?\s.*reltol", deck, re.I | re.M)
-    assert len(re.findall(r"^\.option reltol=1e-4$", trim_bench.tighter(deck), re.M)) == 1
 
 
 # --- settle_run.inc: the start-up run ends once regulation has been shown ----

@@ -17,10 +17,10 @@ Prints vout_untrimmed (V), code, vout_mean (V) and error_pct (% of 3.0 V).
 Exits non-zero, with the reason on standard error, when a run fails or its
 output can't be read.
 
-A run that ngspice stops with "timestep too small" (SG13G2 MOS do so now and
-then at the sign-off's default tolerance) is run once more with reltol=1e-4,
-the same circuit at a tighter tolerance; the retry is said in the output as
-retries = N. Any other failure, or a second one, fails the bench.
+Both runs take the regulation deck as it is, with its own reltol = 1e-4
+(design notes, note 17). Runs at the sign-off's default tolerance, retried at
+1e-4 after a time-step stop, were tried and dropped: with the extracted core
+most of them stopped and ran twice (design notes, note 23).
 """
 
 from __future__ import annotations
@@ -87,16 +87,10 @@ def inline(path: Path, seen: tuple = ()) -> list[str]:
     return lines
 
 
-RELTOL_LINE = re.compile(r"^\s*\.options?\s+reltol\s*=", re.I)
-
-
 def make_deck(header: str, netlist: str, code: int) -> str:
-    """The regulation deck at a code, behind the given header and cells. The
-    deck's own '.option reltol=' line is left out: a trim run goes at the
-    sign-off's tolerance first, which costs half the time points, and run()
-    tightens it only after a time-step stop."""
+    """The regulation deck at a code, behind the given header and cells."""
     body = inline(DECK)
-    title, body = body[0], [l for l in body[1:] if not RELTOL_LINE.match(l)]
+    title, body = body[0], body[1:]
     sources = code_sources(code)
     found = set()
     for i, line in enumerate(body):
@@ -113,33 +107,6 @@ def make_deck(header: str, netlist: str, code: int) -> str:
 def error_pct(vout: float, target: float = trim.V_TARGET) -> float:
     """Output error in % of the target rail."""
     return 100.0 * (vout - target) / target
-
-
-def timestep_failure(output: str) -> bool:
-    """True when ngspice gave up on a time step (and on nothing else)."""
-    return bool(re.search(r"timestep too small", output, re.I))
-
-
-def tighter(deck: str) -> str:
-    """The deck with reltol=1e-4 set after its header's options."""
-    lines = deck.splitlines()
-    for i, line in enumerate(lines):
-        if re.match(r"^\s*\.options?\s", line, re.I):
-            lines.insert(i + 1, ".option reltol=1e-4")
-            return "\n".join(lines) + "\n"
-    raise BenchError("the deck has no .option line to follow")
-
-
-def run(deck: str, name: str, workdir: Path) -> tuple[float, int]:
-    """Run one deck with ngspice in workdir and return (vout_mean, retries):
-    once more at reltol=1e-4 (retries = 1) if ngspice stopped on its time
-    step, else retries = 0."""
-    try:
-        return run_once(deck, name, workdir), 0
-    except BenchError as err:
-        if not timestep_failure(str(err)):
-            raise
-    return run_once(tighter(deck), name + "_reltol", workdir), 1
 
 
 def run_once(deck: str, name: str, workdir: Path) -> float:
@@ -173,10 +140,10 @@ def main() -> int:
         header = Path(header_path).read_text()
         Path(netlist).read_text()  # must exist and be readable
         workdir = Path(workdir)
-        v_untrimmed, r_untrimmed = run(
+        v_untrimmed = run_once(
             make_deck(at_trim_point(header), netlist, trim.MID_CODE), "untrimmed", workdir)
         code = trim.trim_code(v_untrimmed)
-        v_trimmed, r_trimmed = run(make_deck(header, netlist, code), "trimmed", workdir)
+        v_trimmed = run_once(make_deck(header, netlist, code), "trimmed", workdir)
     except (BenchError, trim.TrimError, OSError) as err:
         print(f"trim bench: error: {err}", file=sys.stderr)
         return 1
@@ -184,7 +151,6 @@ def main() -> int:
     print(f"code = {code}")
     print(f"vout_mean = {v_trimmed:.6g}")
     print(f"error_pct = {error_pct(v_trimmed):.4g}")
-    print(f"retries = {r_untrimmed + r_trimmed}")
     return 0
 
 

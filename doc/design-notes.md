@@ -111,10 +111,48 @@ name the run that made them; each says whether it is schematic or extracted.
 - Seen: divider bench, code 8, a 50 mV step of VOUT: FB's step one half period later is 0.5 %
   short at tt, 0.06 % over at ff_hot and 34 % short at ss_cold.
 - Cause: FB carries the comparator's preamp gates (about 80 fF) and reaches its tap through four
-  transmission gates whose devices see only 0.48 to 0.6 V of gate drive at the 0.6 V taps at
-  ss_cold; the taps below tap 0 have no feed-forward of their own (about 200 kOhm Thevenin).
-- Tried: 4 um gates in place of 0.5 um ones: 14 % short at ss_cold, but 8 % short at tt, since
-  their junctions load the taps. Kept 0.5 um; the row divider_step stands in signoff/pending.
+  transmission gates. At the 0.6 V taps at ss_cold the NMOS is off (0.95 MOhm at 1 um, DC run
+  of one device) and the PMOS alone conducts, 48 kOhm at 1 um with its well on VDD (body
+  effect). The taps below tap 0 had no feed-forward of their own, and the tree's own
+  capacitance (15 mux nodes and FB) shortened the capacitive ratio more than the 6 % that
+  C_bot was cut by.
+- Tried (divider bench, code 8, ss_cold unless named): 4 um gates everywhere, wells on VDD:
+  -14 % (tt -8 %, the junctions load the taps); wells on VDD, 1/2/4/8 um by level: -8.6 %;
+  2 um everywhere: -3.9 %; wells on the mux outputs, 0.5 / 1 / 2 um: -7.4 / -3.4 / -2.2 %
+  (C_bot as before); feed-forward on tap 8: code 0 at -11 % (the top section's own RC delays
+  its current); on tap 4: code 0 at -4.3 %; on tap 3: code 0 at -2.8 %; on tap 0 with the
+  new tree: code 15 at -5.1 % (the tap's resistance into the tree).
+- Fix (tools/gen_divider.py): each mux's PMOS pair in its own n-well tied to the mux output
+  (19 kOhm at 1 um), PMOS 2 um (about 9 kOhm a gate), NMOS 0.3 um (it carries FB only below
+  about 0.45 V, in start-up); the feed-forward caps on tap 2, which balances the lags of the
+  taps above and below it; C_bot the ideal ratio less the 0.54 pF that the taps carry. Divider
+  bench (`signoff sim`, this round, with the string of note 24): step_err +0.41 % (tt),
+  -0.59 % (ss_cold), +0.31 % (ff_hot); -0.20, +0.38, +0.23 % at the crossings x_ss_cold_bcs,
+  x_ff_hot_low, x_ff_hot_wcs. The row is taken at code 8; at codes 0 and 15 with VOUT set
+  for FB = 0.6 V (own copies of the deck, ss_cold) FB's step reads -0.9 % and -5.5 %: the
+  lowest taps still lag through their section's resistance into the tree.
+
+### 24. The divider's ratio drifted 0.10 % at fast, hot, wcs passives
+- Seen: after note 7's fix, divider_ratio at the crossing x_ff_hot_wcs read 0.1016 % against
+  0.1 % (codes from -0.102 % to +0.021 %; 0.084 % before, when the old wells on VDD leaked
+  into the taps and offset it).
+- Cause: a fit of the kit's rppd over 24 sizes at five corners and temperatures (own DC
+  decks, this round) gives R = RSH l / (w + 0.012 um) + 70 Ohm um / w within 0.0014 %; the
+  head term has its own temperature term and hardly follows the corner, so a resistor's drift
+  depends on its head share. The short tap segments (0.5 x 5 to 7 um) carried about 5.5 % of
+  head against 0.13 % in the 220 um units.
+- Tried: every rppd of the string at the same l w / (w + 0.012 um), about 19.94 um, so
+  that every head is the same share of its body: 0.0045 % at x_ff_hot_wcs, but 125 rppd
+  against 25, and the regulation bench at tt took 13 % more transient time (226 s against
+  201 s for 0.6 us, own copies of the deck, this round).
+- Fix: the drift at a tap follows the head share of the string below it against that of the
+  whole string. Long units as before (2 below tap 15, 0.5 x 217 um, head 0.13 %; 11 above
+  tap 0, 0.5 x 166.8 um, 0.17 %, which puts the whole string's share between the ends'), tap
+  segments at K = 30 um (2.16 to 3.07 um wide, 30.1 um long, head 0.90 %): 28 rppd. K = 40
+  um put 225 fF on the taps against 135 fF and FB's step at code 15 (ss_cold) at -7.4 %
+  against -5.5 %. Divider bench (`signoff sim`, this round): divider_ratio 0.0018 % (tt),
+  0.0051 % (ss_cold), 0.0057 % (ff_hot), 0.0101 / 0.0078 / 0.0182 % at x_ss_cold_bcs /
+  x_ff_hot_low / x_ff_hot_wcs; idiv 2.50 uA at tt.
 
 ## Gate drive above VDD (the boost rail)
 
@@ -185,9 +223,10 @@ name the run that made them; each says whether it is schematic or extracted.
   resistor-fed inputs (kept in the fixture); the regulation bench ran at tt and ff_hot.
 - Fix: reltol = 1e-4 in the startup, headroom and regulation decks (the kit's known remedy
   for "timestep too small"), which costs time a cycle: at the default the regulation bench's
-  operating point (precharge held) failed at ss_cold. The trim runs take the regulation deck
-  without that line and retry once at 1e-4 after a time-step stop (they need about half the
-  time points a cycle at the default: 224 against 497, regulation at tt).
+  operating point (precharge held) failed at ss_cold. The trim runs first took the
+  regulation deck without that line and retried at 1e-4 after a time-step stop (about half
+  the time points a cycle at the default: 224 against 497, regulation at tt); they now take
+  it as it is (note 23).
 
 ### 20. A looser truncation-error test stopped the regulation bench
 - Seen: to win back the time points that reltol = 1e-4 costs (497 a cycle against 224 at the
@@ -224,16 +263,25 @@ name the run that made them; each says whether it is schematic or extracted.
 - Fix: the print step is 0.1 ns (the step cap stays 0.5 ns); the first 50 ns then ran at tt,
   ss_cold and ff_hot.
 
-### 23. Two trim runs give no figure (open, pending)
-- Seen (clean-clone CI run of d8a5bf0): trim_mismatch's sample 5 at tt: the untrimmed run
-  stopped on "timestep too small" at the default tolerance, and its retry at reltol = 1e-4
-  at 2.58 us, node vref. vout_trimmed at ss_cold, 1.32 V, 0 C: the trimmed run's operating
-  point (precharge held) failed at both tolerances. At 10 of the other 18 points and samples
-  one run or both needed the retry, and passed with it.
-- Cause: not found in this round. Node vref carries the 2 pF cap_cmim of the VREF filter,
-  whose model puts some 55 mOhm in series with it (a time constant near 0.1 fs); that such a
-  node stops the step is a guess, not shown.
-- Kept: both rows stand in signoff/pending with the figures of the other points and samples.
+### 23. Two trim runs gave no figure
+- Seen (clean-clone CI run of d8a5bf0, schematic core): trim_mismatch's sample 5 at tt: the
+  untrimmed run stopped on "timestep too small" at the default tolerance, and its retry at
+  reltol = 1e-4 at 2.58 us, node vref. vout_trimmed at ss_cold, 1.32 V, 0 C: the trimmed
+  run's operating point (precharge held) failed at both tolerances. At 10 of the other 18
+  points and samples one run or both needed the retry, and passed with it.
+- Cause of the operating point: as in note 19. With `.option noopiter` a copy of that CI
+  run's trimmed deck (this round) got past it; at the default tolerance it then stopped at
+  1.63 us (node vref), and at 1e-4 it ran: vout_mean 3.0148 V. A copy of sample 5's
+  untrimmed deck with noopiter ran at the default tolerance (2.9939 V).
+- Seen with the extracted core (`signoff sim signoff/gaterail.toml trim --corner tt`, this
+  round, runs at the default tolerance first): the untrimmed run at the default stopped at
+  the four tt points (2.756 us, node vref) and at five of the eight samples; in eight of the
+  twelve commands both runs ran twice. Sample 5 read 0.157 %.
+- Fix: noopiter (note 19), and the trim runs take the regulation deck's own reltol = 1e-4
+  from the start, with no retry (tools/trim_bench.py): a run that stops at the default costs
+  its part-run on top of the full one. Why node vref stops the step at the default
+  tolerance (it carries the VREF filter's 2 pF cap_cmim, whose model puts 55 mOhm in series)
+  is not found.
 
 ## Layout
 
@@ -243,7 +291,7 @@ name the run that made them; each says whether it is schematic or extracted.
 - Cause: overlapping contact arrays merged into bars.
 - Fix: the ring contacts are drawn in pieces that do not overlap.
 
-### 19. The whole macro with the extracted core: its operating point fails at 1.08 V (open, pending)
+### 19. The whole macro with the extracted core: its operating point failed at 1.08 V
 - Seen, first try: with pump_core's layout key in the macro configuration (every bench on the
   extracted core: 61 finger devices and 86 coupling caps, down to 5 aF) the regulation bench
   at tt stopped on "timestep too small" at 0.25 us (node vref), the startup bench at ff_hot at
@@ -262,9 +310,19 @@ name the run that made them; each says whether it is schematic or extracted.
   the coupling caps removed, with the drawn diffusion areas removed, with gmin = 1e-10, at
   27 C, or at the tt process with 0 C and 1.08 V fails the same way; at tt with 1.2 V and
   27 C and at ff_hot with 1.32 V it runs.
-- Cause: not found in this round; it follows the 1.08 V supply, not the coupling caps or the
-  junction areas.
-- Kept: the macro benches run the schematic core (without estimated wire loads, which a drawn
-  block loses); the drawn core is signed off alone (signoff/pump_core.toml) and the two runs
-  above stand for the macro with it. The item stays in signoff/pending.
+- Cause: the operating point's first attempt, a plain Newton iteration from zero, ran every
+  node to NaN, and the gmin and source stepping that followed it did not recover. The
+  extracted core is the schematic's circuit (same devices, split into single fingers, with
+  their drawn junction areas and the coupling caps), so the difference most likely lies in
+  the order and conditioning of the matrix (not shown by a run of its own). A copy of the failing ss_cold deck
+  cut to 2 ns (this round) failed as it was, and with itl1 = 1000 and 20 gmin steps, and with
+  rshunt = 1e14; it ran with `.option noopiter` (gmin stepping from the start) and with
+  rshunt = 1e12, and its first time point then holds VOUT at 3.0000 V and N1 at 1.1952 V,
+  the precharge, as with the schematic core.
+- Fix: `.option noopiter` beside the precharge (benches/precharge.inc), which changes only
+  how the operating point is searched for, not the circuit; the macro configuration takes
+  pump_core's layout key, so every bench simulates the extracted core. Regulation with it
+  (`signoff sim signoff/gaterail.toml regulation`, each corner, this round): ss_cold
+  3.0003 V, ripple_pp 75.8 mV, efficiency 42.3 %, idd 0.333 mA, hv 2.10 V, lv 1.21 V;
+  tt 3.0007 V, 71.5 mV, 38.2 %, 0.331 mA; ff_hot 3.0031 V, 63.6 mV, 33.5 %, 0.340 mA.
 
