@@ -27,6 +27,7 @@ architecture, section Regulation and trim). Usage: gen_divider.py [OUT]
 
 from __future__ import annotations
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -245,8 +246,14 @@ def netlist() -> str:
 
 
 def main(argv: list[str]) -> int:
-    out = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parents[1] / "circuits" / "divider.sp"
-    out.write_text(netlist())
+    ap = argparse.ArgumentParser(description="Write the divider's netlist.")
+    ap.add_argument("out", nargs="?", type=Path,
+                    default=Path(__file__).resolve().parents[1] / "circuits" / "divider.sp",
+                    help="netlist to write (default circuits/divider.sp)")
+    args = ap.parse_args(argv[1:])
+    if args.out.suffix != ".sp":
+        ap.error(f"{args.out}: the netlist's name must end in .sp")
+    args.out.write_text(netlist())
     return 0
 
 
