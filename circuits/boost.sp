@@ -28,7 +28,7 @@
 .subckt boost VDD VSS BOOSTEN CK BL1 BL2 BST1 BST2 SU1 SU2
 
 * ---- doubler clocks: lv inverters on VDD into the flying caps' bottom plates
-* (4.7 pF each with about 28 fF of plate parasitic; edges of a few ns are
+* (5.8 pF each with about 34 fF of plate parasitic; edges of a few ns are
 * enough, the plates only have to move within each half period)
 XIK1P ckx CK VDD VDD sg13_lv_pmos w=1u l=0.13u
 XIK1N ckx CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -36,12 +36,13 @@ XCA2P cka ckx VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XCA2N cka ckx VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XCB2P ckb CK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XCB2N ckb CK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-* flying caps, 56 um x 56 um = 4.7 pF each: with the load C_L VB a cycle of
+* flying caps, 62 um x 62 um = 5.8 pF each: with the load C_L VB a cycle of
 * about 0.6 pF x 2 V, VB = 2 VDD x 2 Cfly / (2 Cfly + C_L) is 1.9 V or more
 * at 1.08 V (DR12); 45 um and 50 um left VB's minimum at 1.854 V and 1.877 V
-* (boost bench, ss_cold, the latter on the extracted pump core)
-XCFA fa cka cap_cmim w=56u l=56u
-XCFB fb ckb cap_cmim w=56u l=56u
+* (boost bench, ss_cold, the latter on the extracted pump core), 56 um at
+* 1.895 V with slow transistors and bcs passives (crossing x_ss_cold_bcs)
+XCFA fa cka cap_cmim w=62u l=62u
+XCFB fb ckb cap_cmim w=62u l=62u
 * refill NMOS, VDD to the low plate, gated by the high one: Vgs = VB - VDD
 * when on, only a little above the hv Vthn at ss_cold, hence 30 um each for
 * the 1.2 pC a half cycle (10 um left VB at 1.70 V at ss_cold, with 3 pF

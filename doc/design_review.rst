@@ -50,9 +50,10 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
    * - DR12
      - A doubler sized for ripple sags under the BST load: VB of 1.6 V at ss_cold.
      - serious
-     - flying caps sized from the load: 4.7 pF each, 7 pF reservoir (design notes, note 15).
-     - boost bench on the extracted pump core: vb_min 1.94 V at ss_cold, 2.15 V at tt, 2.33 V
-       at ff_hot; row boost_rail (1.9 V, every corner); headroom's vout_margin (row open_loop).
+     - flying caps sized from the load: 5.8 pF each, 7 pF reservoir (design notes, note 15).
+     - boost bench on the extracted pump core (`signoff sim`): vb_min 1.960 V at ss_cold,
+       2.173 V at tt, 2.358 V at ff_hot, 1.940 V at the crossing x_ss_cold_bcs; row
+       boost_rail (1.9 V, every corner); headroom's vout_margin (row open_loop).
    * - DR13
      - PHI could fall before the switches are off: an lv sense trips long before BST reaches
        the switch-off level.
@@ -88,7 +89,8 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
      - time step capped at 0.5 ns instead of 0.2 ns, only measured nodes saved; the startup
        bench ends 3 us after the loop first skips a cycle (28 us only when it never does);
        klu, looser tolerances and a looser truncation test were tried and dropped (design
-       notes, notes 17 and 20). 2 s a cycle is not reached (unmet).
+       notes, notes 17 and 20); trapezoidal integration cut the Newton iterations a cycle by
+       21 % at the same figures, not yet taken (note 25). 2 s a cycle is not reached (unmet).
      - README, sections Simulation speed and CI: clean-clone CI run of d8a5bf0, 93 minutes on
        eight cores; regulation at tt 8.8 s a cycle and startup at tt 12.1 s a cycle with
        seven other runs on the machine; some 4 to 5 hours on two cores (unmet).

@@ -198,8 +198,12 @@ name the run that made them; each says whether it is schematic or extracted.
 - Fix: 4.7 pF flying caps (56 um): 1.94 V at ss_cold, 2.15 V at tt, 2.33 V at ff_hot (boost
   bench on the extracted core). The precharge PMOS went from 4 to 20 um: 4 um left VB at
   0.51 V after 100 ns at ss_cold.
+- Seen again at the crossing x_ss_cold_bcs (slow transistors, 1.08 V, 0 C, bcs passives,
+  extracted core, `make crossings`, this round): 1.895 V.
+- Fix: 5.8 pF flying caps (62 um). Boost bench (`signoff sim`, this round): 1.960 V at
+  ss_cold, 2.173 V at tt, 2.358 V at ff_hot, 1.940 V at x_ss_cold_bcs.
 
-### 16. The conduction window at ss_cold is short of 12 ns (unmet, pending)
+### 16. The conduction window at ss_cold was short of 12 ns
 - Seen: clkgen bench with the boost block: windows 7.7 ns at ss_cold with clkgen's first-cut
   BST-to-PHI delay (rppd 192 um after the sense).
 - Cause: the hv path (level shifter, driver, far-end sense, shift down) adds about 3 to 4 ns
@@ -209,6 +213,10 @@ name the run that made them; each says whether it is schematic or extracted.
   spacings 3.9 ns at ss_cold and 1.64 ns at ff_hot. The pump still moves its charge (open loop
   3.7 V at ss_cold with clkgen's timing, boost test bench); faster level shifters are what is
   left.
+- Seen after the macro configuration took the extracted core and the flying caps went to
+  5.8 pF (note 15): 12.15 ns at ss_cold (clkgen bench, `signoff sim`, this round), against
+  11.95 ns in the clean-clone CI run of d8a5bf0 (schematic core, 4.7 pF). No change was made
+  to clkgen for it; the margin is 0.15 ns, and faster level shifters remain the way to more.
 
 ## Benches
 
@@ -282,6 +290,32 @@ name the run that made them; each says whether it is schematic or extracted.
   its part-run on top of the full one. Why node vref stops the step at the default
   tolerance (it carries the VREF filter's 2 pF cap_cmim, whose model puts 55 mOhm in series)
   is not found.
+
+### 25. The macro costs 6 to 10 s a clock cycle (DR16, unmet)
+- Seen: regulation bench, 60 cycles, schematic core, own copies of the deck (this round, with
+  about seven other runs on the machine): 7.7 s a cycle at tt (486 accepted and 182 rejected
+  time points, 2446 Newton iterations a cycle), 10.2 s at ss_cold, 6.9 s at ff_hot.
+- Where the time goes (tt, 1 us, ngspice's rusage and perf): device load 89 % of the
+  transient time (the PSP model's evaluation 56 %, its pow/log/exp 14 %), factor and solve
+  8 %; about 3 ms an iteration, 7 us a PSP instance (about 485 of them, 208 in the
+  controller's cells); a pumping cycle takes 786 time points, most of them in the two 10 ns
+  clkgen and boost sequences (steps of 3 to 30 ps, 30 to 50 points an edge), a skipped cycle
+  242. At 3 ms an iteration, 2 s a cycle allows some 650 iterations; the default tolerance
+  needed 1246 and is not robust.
+- Tried (same decks): itl4 = 20 and maxord 3 or 4: no change (every rejected step is a
+  truncation-error rejection; the order never passes 2); chgtol 1e-12: stopped at 0.31 us;
+  the default reltol: stopped at 2.08 us (node vref); step cap 2 ns: -4 % and efficiency
+  +0.17 points; trtol 20: ran at tt and ss_cold, stopped at ff_hot (0.43 us, node vref);
+  trtol 50 with a 2 ns cap: 4.2 s a cycle, efficiency +0.66 points. Trapezoidal integration
+  (`.option method=trap` after the header's gear): 1921 iterations a cycle at tt (-21 %),
+  6.0 s a cycle; vout_mean within 0.03 mV, ripple_pp within 0.1 %, efficiency within 0.12
+  points of the base at tt and ff_hot, and at ss_cold within 0.11 mV / 0.09 % / 0.07 points
+  of a run at a tighter truncation tolerance (trtol 3.5), which also showed the base's
+  ss_cold ripple unconverged (77.3 mV against 73.9 mV); startup's first 3 us at tt: -25 %
+  iterations, the same overshoot and hv figures.
+- Kept: gear. Trapezoidal integration ran on the schematic core only, regulation at three
+  corners and startup's first 3 us at tt; it is not yet run with the extracted core, nor
+  the trim, headroom and startup benches at every corner, so it is not taken in this round.
 
 ## Layout
 
