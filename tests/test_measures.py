@@ -256,7 +256,8 @@ def test_deck_keeps_its_own_tolerance():
         [".option reltol=1e-4"]
 
 
-def test_main_fails_when_a_run_fails(monkeypatch, tmp_path, capsys):
+def trim_env(monkeypatch, tmp_path):
+    """The environment that signoff gives a command bench: header, cells, folder."""
     header = tmp_path / "header.sp"
     header.write_text(HEADER)
     netlist = tmp_path / "cells.spice"
@@ -265,27 +266,79 @@ def test_main_fails_when_a_run_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
+
+def test_retry_only_on_a_time_step_failure():
+    assert trim_bench.timestep_failure(
+        "doAnalyses: TRAN:  Timestep too small; time = 6e-07, timestep = 2.5e-22")
+    assert not trim_bench.timestep_failure("Error: no such vector as vout")
+    assert not trim_bench.timestep_failure("")
+
+
+def test_with_trap_sets_the_method_after_the_header_options():
+    deck = "* t\n.lib x mos_tt\n.option seed=1 method=gear\n.temp 27\nR1 a 0 1\n"
+    lines = trim_bench.with_trap(deck).splitlines()
+    assert lines[lines.index(".option seed=1 method=gear") + 1] == ".option method=trap"
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.with_trap("* no options\nR1 a 0 1\n")
+
+
+def fake_run_once(outcomes):
+    """A stand-in for run_once: each call takes the next outcome, a vout_mean
+    or an error message to raise; returns it and the names it was called with."""
+    calls = []
+
     def run_once(deck, name, workdir):
-        raise trim_bench.BenchError(f"{name}: ngspice failed (exit 1): timestep too small")
-    monkeypatch.setattr(trim_bench, "run_once", run_once)
+        calls.append(name)
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, str):
+            raise trim_bench.BenchError(f"{name}: ngspice failed (exit 1): {outcome}")
+        return outcome
+    return run_once, calls
+
+
+STEP_FAIL = "doAnalyses: TRAN:  Timestep too small; time = 6e-07, timestep = 2.5e-22"
+
+
+def test_run_returns_no_retry(monkeypatch, tmp_path):
+    stub, calls = fake_run_once([2.98])
+    monkeypatch.setattr(trim_bench, "run_once", stub)
+    assert trim_bench.run("* d\n.option x\n", "untrimmed", tmp_path) == (2.98, 0)
+    assert calls == ["untrimmed"]
+
+
+def test_run_returns_one_retry_after_a_time_step_failure(monkeypatch, tmp_path):
+    stub, calls = fake_run_once([STEP_FAIL, 3.01])
+    monkeypatch.setattr(trim_bench, "run_once", stub)
+    assert trim_bench.run("* d\n.option x\n", "trimmed", tmp_path) == (3.01, 1)
+    assert calls == ["trimmed", "trimmed_trap"]
+
+
+@pytest.mark.parametrize("outcomes", [["Error: no such vector"], [STEP_FAIL, STEP_FAIL]])
+def test_run_fails_on_other_errors_and_a_second_failure(monkeypatch, tmp_path, outcomes):
+    stub, _ = fake_run_once(outcomes)
+    monkeypatch.setattr(trim_bench, "run_once", stub)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.run("* d\n.option x\n", "untrimmed", tmp_path)
+
+
+def test_main_fails_when_a_run_fails(monkeypatch, tmp_path, capsys):
+    trim_env(monkeypatch, tmp_path)
+    stub, _ = fake_run_once(["Error: no such vector"])
+    monkeypatch.setattr(trim_bench, "run_once", stub)
     assert trim_bench.main() == 1
     assert "untrimmed" in capsys.readouterr().err
 
 
-def test_main_prints_code_and_error(monkeypatch, tmp_path, capsys):
-    header = tmp_path / "header.sp"
-    header.write_text(HEADER)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    results = iter([3.0, 3.03])
-    monkeypatch.setattr(trim_bench, "run_once", lambda deck, name, workdir: next(results))
+@pytest.mark.parametrize("retries, total", [((0, 0), 0), ((1, 0), 1), ((0, 1), 1), ((1, 1), 2)])
+def test_main_prints_code_error_and_retries(monkeypatch, tmp_path, capsys, retries, total):
+    trim_env(monkeypatch, tmp_path)
+    results = iter([(3.0, retries[0]), (3.03, retries[1])])
+    monkeypatch.setattr(trim_bench, "run", lambda deck, name, workdir: next(results))
     assert trim_bench.main() == 0
     out = capsys.readouterr().out
     assert figure(out, "code") == 8
     assert figure(out, "error_pct") == pytest.approx(1.0)
+    assert figure(out, "retries") == total
 
 
 # --- slope.inc: VOUT still moving in the headroom window ---------------------

@@ -20,7 +20,12 @@ output can't be read.
 Both runs take the regulation deck as it is, with its own reltol = 1e-4
 (design notes, note 17). Runs at the sign-off's default tolerance, retried at
 1e-4 after a time-step stop, were tried and dropped: with the extracted core
-most of them stopped and ran twice (design notes, note 23).
+most of them stopped and ran twice (design notes, note 23). A run that ngspice
+still stops with "timestep too small" is run once more with trapezoidal
+integration in place of gear (the same circuit and tolerance; its figures
+agree with gear's within 0.12 points of efficiency, note 25); the retry is
+said in the output as retries = N. Any other failure, or a second one, fails
+the bench.
 """
 
 from __future__ import annotations
@@ -109,6 +114,34 @@ def error_pct(vout: float, target: float = trim.V_TARGET) -> float:
     return 100.0 * (vout - target) / target
 
 
+def timestep_failure(output: str) -> bool:
+    """True when ngspice gave up on a time step (and on nothing else)."""
+    return bool(re.search(r"timestep too small", output, re.I))
+
+
+def with_trap(deck: str) -> str:
+    """The deck with trapezoidal integration set after its header's options
+    (a later .option overrides the header's method=gear)."""
+    lines = deck.splitlines()
+    for i, line in enumerate(lines):
+        if re.match(r"^\s*\.options?\s", line, re.I):
+            lines.insert(i + 1, ".option method=trap")
+            return "\n".join(lines) + "\n"
+    raise BenchError("the deck has no .option line to follow")
+
+
+def run(deck: str, name: str, workdir: Path) -> tuple[float, int]:
+    """Run one deck and return (vout_mean, retries): once more with
+    trapezoidal integration (retries = 1) if ngspice stopped on its time step,
+    else retries = 0."""
+    try:
+        return run_once(deck, name, workdir), 0
+    except BenchError as err:
+        if not timestep_failure(str(err)):
+            raise
+    return run_once(with_trap(deck), name + "_trap", workdir), 1
+
+
 def run_once(deck: str, name: str, workdir: Path) -> float:
     """Run one deck with ngspice in workdir and return its vout_mean."""
     sp, log = workdir / f"{name}.sp", workdir / f"{name}.log"
@@ -140,10 +173,10 @@ def main() -> int:
         header = Path(header_path).read_text()
         Path(netlist).read_text()  # must exist and be readable
         workdir = Path(workdir)
-        v_untrimmed = run_once(
+        v_untrimmed, r_untrimmed = run(
             make_deck(at_trim_point(header), netlist, trim.MID_CODE), "untrimmed", workdir)
         code = trim.trim_code(v_untrimmed)
-        v_trimmed = run_once(make_deck(header, netlist, code), "trimmed", workdir)
+        v_trimmed, r_trimmed = run(make_deck(header, netlist, code), "trimmed", workdir)
     except (BenchError, trim.TrimError, OSError) as err:
         print(f"trim bench: error: {err}", file=sys.stderr)
         return 1
@@ -151,6 +184,7 @@ def main() -> int:
     print(f"code = {code}")
     print(f"vout_mean = {v_trimmed:.6g}")
     print(f"error_pct = {error_pct(v_trimmed):.4g}")
+    print(f"retries = {r_untrimmed + r_trimmed}")
     return 0
 
 

@@ -113,7 +113,8 @@ boost 47, comparator 32, pump 20, clock buffer 8). The macro benches cap the tim
 0.5 ns (half a clock edge) instead of the first cut's 0.2 ns, save only measured nodes and
 print points_per_cycle and ngspice's rusage. They run at reltol = 1e-4, which they need
 (design notes, note 17); a looser truncation test at that tolerance (trtol = 70) stopped the
-regulation bench (note 20). The trim runs take the regulation deck as it is (note 23).
+regulation bench (note 20). The trim runs take the regulation deck as it is and run a deck
+that stops on its time step once more with trapezoidal integration (note 23).
 Where the time goes and what was tried since, trapezoidal integration among it (21 % fewer
 Newton iterations a cycle, not yet taken): design notes, note 25.
 

@@ -286,8 +286,15 @@ name the run that made them; each says whether it is schematic or extracted.
   the four tt points (2.756 us, node vref) and at five of the eight samples; in eight of the
   twelve commands both runs ran twice. Sample 5 read 0.157 %.
 - Fix: noopiter (note 19), and the trim runs take the regulation deck's own reltol = 1e-4
-  from the start, with no retry (tools/trim_bench.py): a run that stops at the default costs
-  its part-run on top of the full one. Why node vref stops the step at the default
+  from the start (tools/trim_bench.py): a run that stops at the default costs its part-run
+  on top of the full one.
+- Seen then (clean-clone CI run of 9c5b1ee, stopped after 29 minutes for this): the trimmed
+  run at tt, 1.32 V, 0 C stopped at 1e-4 too (2.750 us, node xdut.xctl.hold_n, at a falling
+  CLK edge); the eight other points that had finished gave figures.
+- Fix: a run that stops on its time step is run once more with trapezoidal integration in
+  place of gear (note 25: the same figures within 0.12 points of efficiency), said as
+  retries in the bench's output. That run's deck with trap (this round): vout_mean
+  3.0066 V, ripple_pp 79.2 mV, 345 time points a cycle. Why node vref stops the step at the default
   tolerance (it carries the VREF filter's 2 pF cap_cmim, whose model puts 55 mOhm in series)
   is not found.
 
