@@ -91,6 +91,6 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
        klu, looser tolerances and a looser truncation test were tried and dropped (design
        notes, notes 17 and 20); trapezoidal integration cut the Newton iterations a cycle by
        21 % at the same figures, not yet taken (note 25). 2 s a cycle is not reached (unmet).
-     - README, sections Simulation speed and CI: clean-clone CI run of d8a5bf0, 93 minutes on
-       eight cores; regulation at tt 8.8 s a cycle and startup at tt 12.1 s a cycle with
-       seven other runs on the machine; some 4 to 5 hours on two cores (unmet).
+     - README, sections Simulation speed and CI: clean-clone CI run of ff739db (extracted
+       core), 90 minutes on eight cores; regulation at tt 8.3 s a cycle and startup at tt
+       9.9 s a cycle with other runs on the machine; some 4 to 5 hours on two cores (unmet).

@@ -12,9 +12,11 @@ The switches' gates are boosted from a rail VB of about 2 VDD made by the boost 
 cross-coupled hv voltage doubler on the gated clock, precharged to VDD before the first edge,
 with level shifters, hv BST drivers and far-end senses that clkgen waits for before a PHI
 falls). The pump core is drawn by a short KLayout script from the kit's PCells and signs off
-alone (DRC clean, LVS match, extracted open-loop output 3.75 V at ss_cold). The whole-macro
-benches still run the core's schematic: with the extracted core the regulation bench runs at
-tt and ff_hot, but its operating point fails at ss_cold (doc/design-notes.md, note 19). The compact model, the controller's logic checks and
+alone (DRC clean, LVS match, extracted open-loop output 3.75 V at ss_cold), and every
+whole-macro bench simulates the core extracted from it. Every row of the specification built
+so far is met at its corners in CI (Results below); the stretch ripple of 60 mV and the
+simulation speed of design review DR16 are not. The
+compact model, the controller's logic checks and
 the datasheet are not built. Everything not met or not built is listed in signoff/pending.
 
 ## Block diagram
@@ -51,41 +53,47 @@ the datasheet are not built. Everything not met or not built is listed in signof
 
 ## Results
 
-Each figure names its run; "schematic" means the whole macro with the pump core's schematic
-(no estimated wire loads, design notes note 19), "extracted" the drawn core's extraction.
-"CI d8a5bf0" is the clean-clone CI run of commit d8a5bf0 (`bash .ci/run`, empty HOME, eight
-cores), whose figures were read from its run folders; the benches of the later commits are the
-same.
+Each figure names its run. "extracted" means the whole macro with the pump core extracted
+from its drawn layout (devices, junction areas, coupling caps; the other blocks are
+schematics), as every bench of the macro configuration now runs; "schematic" a run before
+that. "CI ff739db" is the clean-clone CI run of commit ff739db (`bash .ci/run`, empty HOME,
+eight cores), whose figures were read from its report (build/signoff/gaterail/spec/values.csv)
+and run folders.
 
 | row | limit | figure (corner), run | netlist |
 |---|---|---|---|
-| function_tt / function, mean output, code 8 | 2.85 to 3.15 V / 2.76 to 3.33 V | 3.0007 V (tt), 3.0004 V (ss_cold), 3.0031 V (ff_hot): CI d8a5bf0 | schematic |
-| function, extracted core | as above | 3.0007 V (tt), 3.0031 V (ff_hot); ss_cold: the operating point fails (note 19): `signoff sim` of a copy of the configuration with the layout key | extracted |
-| ripple | 120 mV (stretch 60) | 70.1 mV (tt), 73.9 mV (ss_cold), 63.6 mV (ff_hot): CI d8a5bf0; stretch unmet | schematic |
-| efficiency | 22 % (stretch 30 % at tt) | 38.9 % (tt), 43.3 % (ss_cold), 34.0 % (ff_hot), over whole limit cycles with the decap's stored energy: CI d8a5bf0 | schematic |
-| supply_current, tt | 0.8 mA | 0.324 mA: CI d8a5bf0 | schematic |
-| regulation_hv_stress / regulation_lv_stress | 3.3 V / 1.45 V | 2.35 / 1.31 V (tt), 2.11 / 1.21 V (ss_cold), 2.57 / 1.40 V (ff_hot): CI d8a5bf0 | schematic |
-| vout_trimmed, twelve points | 2.94 to 3.06 V | 2.9916 to 3.0118 V at eleven points (ff_hot 1.08 V 0 C to ss_cold 1.32 V 100 C); ss_cold 1.32 V 0 C has no figure (its trimmed run's operating point failed at both tolerances): unmet, pending; CI d8a5bf0 | schematic |
-| trim_mismatch, 8 samples at tt | -2 to 2 % | 0.19 to 0.59 % for seven samples; sample 5 has no figure (its untrimmed run stopped on its time step twice): unmet, pending; CI d8a5bf0 | schematic |
-| open_loop, ss_cold, 16 samples | mean - 3 sigma >= 0.1 V | 0.5555 V mean, sigma 4.6 mV: 0.542 V; CI d8a5bf0 | schematic |
-| switch_vgs_s1..s5, ss_cold (plan's 1.5 V) | >= 1.5 V | 1.81, 1.59, 1.59, 1.60, 1.75 V (least of 16 samples): CI d8a5bf0 | schematic |
-| startup, ss_cold | <= 25 us | 6.87 us (ss_cold; settled, skipping in the final window; run ended at 10.33 us); also 5.56 us (tt), 5.26 us (ff_hot): CI d8a5bf0 | schematic |
-| startup_hv_stress (with S5's \|Vgs\|, DR14) | <= 3.3 V | 2.99 V (tt), 2.44 V (ss_cold), 3.27 V (ff_hot); S5's largest \|Vgs\| 2.65, 2.42, 2.76 V; VB's least once boosting 2.17, 1.94, 2.34 V: CI d8a5bf0 | schematic |
-| core_open_loop (pump_core alone) | >= 3.1 V | 3.748 V (ss_cold), 4.163 V (tt), 4.496 V (ff_hot): `signoff run signoff/pump_core.toml`, SIGNOFF PASS | extracted |
-| boost_rail, VB's minimum | >= 1.9 V (project row) | 1.96 V (ss_cold), 2.16 V (tt), 2.34 V (ff_hot): CI d8a5bf0 | schematic |
-| clkgen_window | >= 12 ns (project row) | 17.4 ns (tt), 11.95 ns (ss_cold, unmet, pending), 19.2 ns (ff_hot): CI d8a5bf0 | schematic |
-| clkgen_spacing (BST at 75 % of VB before PHI falls) | >= 1.5 ns | 2.28 ns (tt), 3.64 ns (ss_cold), 1.62 ns (ff_hot): CI d8a5bf0 | schematic |
-| divider_step | -3 to 3 % | -0.50 % (tt), -34.4 % (ss_cold, unmet, pending), 0.08 % (ff_hot): CI d8a5bf0 | schematic |
-| comparator_decision | <= 10 ns | 2.43 ns (tt), 3.25 ns (ss_cold), 3.39 ns (ff_hot): CI d8a5bf0 | schematic |
+| function_tt / function, mean output, code 8 | 2.85 to 3.15 V / 2.76 to 3.33 V | 3.0000 V (tt), 2.9975 V (ss_cold), 3.0038 V (ff_hot): CI ff739db | extracted |
+| ripple | 120 mV (stretch 60) | 63.5 mV (tt), 64.1 mV (ss_cold), 72.2 mV (ff_hot): CI ff739db; stretch unmet at all three | extracted |
+| efficiency | 22 % (stretch 30 % at tt) | 38.1 % (tt), 42.2 % (ss_cold), 33.4 % (ff_hot), over whole limit cycles with the decap's stored energy: CI ff739db | extracted |
+| supply_current, tt | 0.8 mA | 0.329 mA: CI ff739db | extracted |
+| regulation_hv_stress / regulation_lv_stress | 3.3 V / 1.45 V | 2.34 / 1.30 V (tt), 2.10 / 1.21 V (ss_cold), 2.55 / 1.40 V (ff_hot): CI ff739db | extracted |
+| vout_trimmed, twelve points | 2.94 to 3.06 V | 2.9928 V (ff_hot, 1.08 V, 100 C) to 3.0149 V (ss_cold, 1.32 V, 0 C), all twelve points; one run (tt, 1.32 V, 0 C, trimmed) stopped on its time step with gear and ran with trapezoidal integration: CI ff739db | extracted |
+| trim_mismatch, 8 samples at tt | -2 to 2 % | -0.497 to +0.506 %, all eight samples (sample 8: both runs retried with trapezoidal integration): CI ff739db | extracted |
+| open_loop, ss_cold, 16 samples | mean - 3 sigma >= 0.1 V | 0.538 V mean, sigma 5.3 mV: 0.522 V; CI ff739db | extracted |
+| switch_vgs_s1..s5, ss_cold (plan's 1.5 V) | >= 1.5 V | 1.78, 1.57, 1.58, 1.58, 1.76 V (least of 16 samples; nominal 1.79, 1.58, 1.58, 1.60, 1.76 V): CI ff739db | extracted |
+| s1_conduction_vgs | >= 1.5 V | 2.01 V (tt), 1.79 V (ss_cold): CI ff739db | extracted |
+| startup, ss_cold | <= 25 us | 6.92 us (ss_cold; settled, skipping in the final window; run ended at 10.33 us); also 5.51 us (tt), 5.26 us (ff_hot): CI ff739db | extracted |
+| startup_hv_stress (with S5's \|Vgs\|, DR14) | <= 3.3 V | 2.98 V (tt), 2.42 V (ss_cold), 3.25 V (ff_hot): CI ff739db | extracted |
+| core_open_loop (pump_core alone) | >= 3.1 V | 4.163 V (tt), 3.748 V (ss_cold), 4.496 V (ff_hot): `signoff run signoff/pump_core.toml` in CI ff739db, SIGNOFF PASS (DRC, LVS, extraction; the layout fault caught) | extracted (layout) |
+| boost_rail, VB's minimum | >= 1.9 V (project row) | 2.173 V (tt), 1.960 V (ss_cold), 2.358 V (ff_hot): CI ff739db | extracted |
+| clkgen_window | >= 12 ns (project row) | 17.28 ns (tt), 12.15 ns (ss_cold), 19.23 ns (ff_hot): CI ff739db | extracted |
+| clkgen_spacing (BST at 75 % of VB before PHI falls) | >= 1.5 ns | 2.34 ns (tt), 3.56 ns (ss_cold), 1.64 ns (ff_hot): CI ff739db | extracted |
+| divider_ratio / divider_step | 0.1 % / -3 to 3 % | 0.0018 / +0.41 % (tt), 0.0051 / -0.59 % (ss_cold), 0.0057 / +0.31 % (ff_hot): CI ff739db | schematic divider |
+| comparator_decision | <= 10 ns | 2.43 ns (tt), 3.25 ns (ss_cold), 3.39 ns (ff_hot): CI ff739db | schematic comparator |
 
-Crossings (`make crossings`, doc/crossings.md, schematic, run on the tree committed as 7d81298):
-every block's rows hold at slow transistors with fast passives (1.08 V, 0 C), fast at 1.08 V
-and 100 C, and fast at 1.32 V and 100 C with slow passives, but for divider_step at the first
-(-33.5 %, as at ss_cold).
+The sign-off's report labels these figures "schematic" since the macro as a whole has no
+layout; its run folders' netlists hold pump_core as extracted by Magic, and it notes the
+other blocks as "simulated from the SPICE netlist, with no layout extracted".
+
+Crossings (`make crossings`, doc/crossings.md, the macro configuration with the extracted
+core, run on the tree committed as 9c5b1ee): every block's rows hold at slow transistors with
+fast passives (1.08 V, 0 C), fast at 1.08 V and 100 C, and fast at 1.32 V and 100 C with slow
+passives; the least margins are boost_rail 1.940 V (x_ss_cold_bcs and x_ff_hot_low, against
+1.9 V; design notes, note 15) and clkgen_spacing 1.836 ns at x_ff_hot_wcs (1.5 ns).
 
 The drawn core (doc/pump_core_layout.png): 196.0 um x 233.8 um = 45,832 um2; DRC: no
 violation (the kit's deck; density and antenna rules not run), LVS: 41 devices and 7 ports
-match (`signoff run signoff/pump_core.toml` on this round's last circuit); `make rules` (own
+match (`signoff run signoff/pump_core.toml` in CI ff739db); `make rules` (own
 LU.b and wide-metal spacing measures): no violation.
 
 ## Sign-off
@@ -118,16 +126,16 @@ that stops on its time step once more with trapezoidal integration (note 23).
 Where the time goes and what was tried since, trapezoidal integration among it (21 % fewer
 Newton iterations a cycle, not yet taken): design notes, note 25.
 
-Cost, clean-clone CI run of d8a5bf0 (eight cores, eight simulations at a time), ngspice's
-transient analysis time:
-- regulation at tt: 60 cycles, 497 accepted time points a cycle (684 with the 187 rejected),
-  2510 Newton iterations a cycle; 525 s, 8.8 s a cycle.
+Cost, clean-clone CI run of ff739db (eight cores, up to eight simulations at a time, the
+extracted pump core), ngspice's transient analysis time:
+- regulation at tt: 60 cycles, 482 accepted time points a cycle (661 with the 179 rejected),
+  2407 Newton iterations a cycle; 497 s, 8.3 s a cycle.
 - startup at tt: the run ends 3 us after the loop first skips a cycle (benches/settle_run.inc;
-  28 us only when it never does), here at 8.88 us, 178 cycles; 669 time points a cycle;
-  2147 s, 12.1 s a cycle.
-- All 79 ngspice runs of gaterail's sign-off together: 33,100 s of transient analysis
-  (9.2 h, each measured while seven others ran), so some 4 to 5 hours on two cores against
-  the 120-minute limit.
+  28 us only when it never does), here at 8.83 us, 177 cycles; 663 time points a cycle;
+  1747 s, 9.9 s a cycle. At ss_cold: 10.33 us, 2169 s.
+- All 67 ngspice runs of gaterail's sign-off together: 34,000 s of transient analysis
+  (9.4 h, each measured while others ran), so some 4 to 5 hours on two cores against the
+  120-minute limit.
 
 The 2 s a cycle (3 s for start-up) of design review DR16 is not reached, by a factor of about
 four: device evaluation of the PSP models is most of the time (85 % in a profile of commit
@@ -151,14 +159,17 @@ this round): vout_mean 3.0007 V in both (under 0.1 mV apart), ripple_pp 71.548 a
 
 Clean-clone runs (`git clone` of main beside shared/, empty HOME, CI=true, `bash .ci/run`,
 eight cores):
-- d8a5bf0: SIGNOFF FAIL after 5585 s (93 minutes). Every locked row ran; all that failed was
-  on the pending list but for two rows whose runs gave no figure: trim_mismatch (sample 5's
-  untrimmed run stopped on its time step at both tolerances) and vout_trimmed (the trimmed
-  run at ss_cold, 1.32 V, 0 C: its operating point failed at both tolerances). Both now stand
-  in signoff/pending. The 1 of 1 planted fault was caught.
-- 3267499 (the pending rows above added): green, exit 0, after 5772 s (96 minutes): gaterail
-  SIGNOFF OPEN (25 of 35 spec items passed, all that failed on the pending list, the planted
-  fault caught), pump_core SIGNOFF PASS. Startup at ss_cold ran as in d8a5bf0.
-The startup runs start last (signoff runs the benches in the specification's order) and took
-46 minutes of the 93 at ss_cold. On two cores a whole run would take some 4 to 5 hours (see
-Simulation speed), far over the 120-minute limit: design review DR16 is not met.
+- d8a5bf0 (schematic core): SIGNOFF FAIL after 5585 s (93 minutes): two trim runs gave no
+  figure (design notes, note 23). 3267499 (those rows pending): green after 5772 s.
+- 9c5b1ee (extracted core): stopped after 29 minutes, when the trimmed run at tt, 1.32 V,
+  0 C stopped on its time step at reltol = 1e-4 (note 23).
+- ff739db (extracted core, a trim run that stops retried with trapezoidal integration):
+  green, exit 0, after 5427 s (90 minutes): gaterail SIGNOFF OPEN (29 of 35 spec items
+  passed; the six that failed, the model and logic rows, are on the pending list; the
+  planted boost fault caught), pump_core SIGNOFF PASS (DRC, LVS, extraction,
+  core_open_loop, the planted layout fault caught). Later commits change only documents,
+  this README and signoff/pending's reason for DR16.
+The startup runs start last (signoff runs the benches in the specification's order); the one
+at ss_cold ended some 50 minutes after the run's trim and headroom benches. On two cores a
+whole run would take some 4 to 5 hours (see Simulation speed), far over the 120-minute limit:
+design review DR16 is not met.
