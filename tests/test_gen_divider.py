@@ -6,20 +6,26 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 GEN = ROOT / "tools" / "gen_divider.py"
 
 
-def test_committed_netlist_is_the_generators_output(tmp_path):
-    out = tmp_path / "divider.sp"
+@pytest.fixture(scope="module")
+def generated(tmp_path_factory):
+    """The generator's output, written once for the tests below."""
+    out = tmp_path_factory.mktemp("gen") / "divider.sp"
     subprocess.run([sys.executable, str(GEN), str(out)], check=True)
-    assert out.read_text() == (ROOT / "circuits" / "divider.sp").read_text()
+    return out.read_text()
 
 
-def test_sixteen_taps_and_one_feed_forward_pair(tmp_path):
-    out = tmp_path / "divider.sp"
-    subprocess.run([sys.executable, str(GEN), str(out)], check=True)
-    text = out.read_text()
+def test_committed_netlist_is_the_generators_output(generated):
+    assert generated == (ROOT / "circuits" / "divider.sp").read_text()
+
+
+def test_sixteen_taps_and_one_feed_forward_pair(generated):
+    text = generated
     taps = set(re.findall(r"\bTAP(\d+)\b", text))
     assert taps == {str(c) for c in range(16)}
     assert len(re.findall(r"^XC[TB] ", text, re.M)) == 2

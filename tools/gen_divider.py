@@ -111,6 +111,11 @@ def k_of(w: float, l: float) -> float:
     return l * w / (w + DW)
 
 
+def head_pct(k: float) -> float:
+    """%, the heads of an rppd of this K against its body (tt)."""
+    return R_HEADS_W / (RSH * k) * 100
+
+
 def on_grid(v: float) -> float:
     return round(round(v / GRID) * GRID, 3)
 
@@ -164,9 +169,9 @@ def netlist() -> str:
     lb_last = length_for(x[15] - (N_BOTTOM - 1) * r_of(W_UNIT, lb), W_UNIT)
     kb = k_of(W_UNIT, lb)
     out(f"* bottom, VSS to tap 15: {N_BOTTOM} units of {r_of(W_UNIT, lb)/1e3:.2f} kOhm (K {kb:.0f} um, heads")
-    out(f"* {R_HEADS_W / (RSH * kb) * 100:.2f} %), the last {lb_last - lb:+.3f} um to put tap 15 on its fraction")
+    out(f"* {head_pct(kb):.2f} %), the last {lb_last - lb:+.3f} um to put tap 15 on its fraction")
     series(out, "RB", "VSS", "TAP15", N_BOTTOM, lb, lb_last)
-    out(f"* tap segments, tap c+1 to tap c, K = {K_SEG:g} um (heads {R_HEADS_W / (RSH * K_SEG) * 100:.2f} %): the width sets")
+    out(f"* tap segments, tap c+1 to tap c, K = {K_SEG:g} um (heads {head_pct(K_SEG):.2f} %): the width sets")
     out("* the value, the length then trims it to the grid")
     built = {15: (N_BOTTOM - 1) * r_of(W_UNIT, lb) + r_of(W_UNIT, lb_last)}
     ks = []
@@ -182,7 +187,7 @@ def netlist() -> str:
     lt = length_for(r_top / N_TOP, W_UNIT)
     kt = k_of(W_UNIT, lt)
     total = built[0] + N_TOP * r_of(W_UNIT, lt)
-    out(f"* top, tap 0 to VOUT: {N_TOP} units of {r_of(W_UNIT, lt)/1e3:.2f} kOhm (K {kt:.0f} um, heads {R_HEADS_W / (RSH * kt) * 100:.2f} %):")
+    out(f"* top, tap 0 to VOUT: {N_TOP} units of {r_of(W_UNIT, lt)/1e3:.2f} kOhm (K {kt:.0f} um, heads {head_pct(kt):.2f} %):")
     out("* their number puts the whole string's head share mid-way between tap 15's")
     out("* and tap 0's")
     series(out, "RT", "TAP0", "VOUT", N_TOP, lt)
