@@ -167,8 +167,10 @@ eight cores):
   green, exit 0, after 5427 s (90 minutes): gaterail SIGNOFF OPEN (29 of 35 spec items
   passed; the six that failed, the model and logic rows, are on the pending list; the
   planted boost fault caught), pump_core SIGNOFF PASS (DRC, LVS, extraction,
-  core_open_loop, the planted layout fault caught). Later commits change only documents,
-  this README and signoff/pending's reason for DR16.
+  core_open_loop, the planted layout fault caught). Later commits change documents, this
+  README, signoff/pending (DR16's figures, the missed ripple stretch goal as a listed row)
+  and tools/gen_divider.py's comment helper with its tests (the netlist it writes is the
+  same byte for byte; the project's tests and `make rules` were run, CI was not run again).
 The startup runs start last (signoff runs the benches in the specification's order); the one
 at ss_cold ended some 50 minutes after the run's trim and headroom benches. On two cores a
 whole run would take some 4 to 5 hours (see Simulation speed), far over the 120-minute limit:

@@ -126,7 +126,7 @@ name the run that made them; each says whether it is schematic or extracted.
   (19 kOhm at 1 um), PMOS 2 um (about 9 kOhm a gate), NMOS 0.3 um (it carries FB only below
   about 0.45 V, in start-up); the feed-forward caps on tap 2, which balances the lags of the
   taps above and below it; C_bot the ideal ratio less the 0.54 pF that the taps carry. Divider
-  bench (`signoff sim`, this round, with the string of note 24): step_err +0.41 % (tt),
+  bench (`signoff sim`, schematic divider, this round, with the string of note 24): step_err +0.41 % (tt),
   -0.59 % (ss_cold), +0.31 % (ff_hot); -0.20, +0.38, +0.23 % at the crossings x_ss_cold_bcs,
   x_ff_hot_low, x_ff_hot_wcs. The row is taken at code 8; at codes 0 and 15 with VOUT set
   for FB = 0.6 V (own copies of the deck, ss_cold) FB's step reads -0.9 % and -5.5 %: the
@@ -150,7 +150,7 @@ name the run that made them; each says whether it is schematic or extracted.
   tap 0, 0.5 x 166.8 um, 0.17 %, which puts the whole string's share between the ends'), tap
   segments at K = 30 um (2.16 to 3.07 um wide, 30.1 um long, head 0.90 %): 28 rppd. K = 40
   um put 225 fF on the taps against 135 fF and FB's step at code 15 (ss_cold) at -7.4 %
-  against -5.5 %. Divider bench (`signoff sim`, this round): divider_ratio 0.0018 % (tt),
+  against -5.5 %. Divider bench (`signoff sim`, schematic divider, this round): divider_ratio 0.0018 % (tt),
   0.0051 % (ss_cold), 0.0057 % (ff_hot), 0.0101 / 0.0078 / 0.0182 % at x_ss_cold_bcs /
   x_ff_hot_low / x_ff_hot_wcs; idiv 2.50 uA at tt.
 
@@ -200,7 +200,8 @@ name the run that made them; each says whether it is schematic or extracted.
   0.51 V after 100 ns at ss_cold.
 - Seen again at the crossing x_ss_cold_bcs (slow transistors, 1.08 V, 0 C, bcs passives,
   extracted core, `make crossings`, this round): 1.895 V.
-- Fix: 5.8 pF flying caps (62 um). Boost bench (`signoff sim`, this round): 1.960 V at
+- Fix: 5.8 pF flying caps (62 um). Boost bench (`signoff sim`, extracted pump core as its
+  load, this round): 1.960 V at
   ss_cold, 2.173 V at tt, 2.358 V at ff_hot, 1.940 V at x_ss_cold_bcs.
 
 ### 16. The conduction window at ss_cold was short of 12 ns
@@ -278,7 +279,7 @@ name the run that made them; each says whether it is schematic or extracted.
   run's operating point (precharge held) failed at both tolerances. At 10 of the other 18
   points and samples one run or both needed the retry, and passed with it.
 - Cause of the operating point: as in note 19. With `.option noopiter` a copy of that CI
-  run's trimmed deck (this round) got past it; at the default tolerance it then stopped at
+  run's trimmed deck (schematic core, this round) got past it; at the default tolerance it then stopped at
   1.63 us (node vref), and at 1e-4 it ran: vout_mean 3.0148 V. A copy of sample 5's
   untrimmed deck with noopiter ran at the default tolerance (2.9939 V).
 - Seen with the extracted core (`signoff sim signoff/gaterail.toml trim --corner tt`, this
