@@ -19,7 +19,7 @@ CTRL_SP    = $(CTRL_DIR)/gaterail_ctrl.sp
 # The subcircuit's port order (supplies VDD VSS follow).
 CTRL_PORTS = clk en skip trim0 trim1 trim2 trim3 clkg t0 t1 t2 t3 boosten ready
 
-.PHONY: all ctrl sim test pytest signoff clean check-pdk rules crossings
+.PHONY: all ctrl sim test pytest signoff clean check-pdk rules crossings flow
 .DELETE_ON_ERROR:
 
 all: ctrl build/gds/pump_core.gds
@@ -34,9 +34,11 @@ $(CTRL_V): rtl/gaterail_ctrl.sv synth/gaterail_ctrl.tcl | check-pdk
 	@mkdir -p $(CTRL_DIR)
 	OUT_V=$@ $(YOSYS) -q -l $(CTRL_DIR)/yosys.log -c synth/gaterail_ctrl.tcl
 
-$(CTRL_SP): $(CTRL_V) tools/ctrl_netlist.py | check-pdk
-	$(PYTHON) tools/ctrl_netlist.py --cells $(CELLSPICE) \
-	    --ports "$(CTRL_PORTS)" -o $@ $<
+# The SPICE subcircuit by Yosys's write_spice, the cells in the pin order of the
+# kit's cell netlist; the script fails if the ports are not CTRL_PORTS.
+$(CTRL_SP): $(CTRL_V) synth/gaterail_ctrl_spice.tcl | check-pdk
+	CTRL_PORTS="$(CTRL_PORTS)" IN_V=$< OUT_SP=$@ CELL_SPICE=$(CELLSPICE) \
+	    $(YOSYS) -q -l $(CTRL_DIR)/yosys_spice.log -c synth/gaterail_ctrl_spice.tcl
 
 # The drawn pump core: the kit's PCells placed by a KLayout script, which reads
 # the switch sizes from the netlist (build/ is not committed).
@@ -55,6 +57,11 @@ SIGNOFF ?= signoff
 CONFIGS  = $(wildcard signoff/*.toml)
 # signoff/NAME.limits.toml files are included by the configurations, not run.
 RUN_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+
+# The controller through the stock OpenROAD flow (build/flow), timed at the slow and
+# fast Liberty corners; prints setup_slack, hold_slack and route_violations.
+flow: check-pdk
+	bash flow/run_ctrl.sh
 
 sim: ctrl
 	$(SIGNOFF) sim signoff/gaterail.toml regulation --corner tt

@@ -1,7 +1,7 @@
 # Yosys script: maps gaterail_ctrl onto the kit's sg13g2 standard cells.
 # Run from the project root as `yosys -c synth/gaterail_ctrl.tcl` (the Makefile
-# does); needs PDK_ROOT. Writes the mapped Verilog that tools/ctrl_netlist.py
-# turns into the SPICE subcircuit.
+# does); needs PDK_ROOT. Writes the mapped Verilog that
+# synth/gaterail_ctrl_spice.tcl writes as the SPICE subcircuit.
 #
 #   env OUT_V    mapped netlist (default build/ctrl/gaterail_ctrl_syn.v)
 #   env SYN_LIB  Liberty to map with (default: typical, 1.2 V, 25 C)

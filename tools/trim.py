@@ -60,28 +60,33 @@ def trim_code(v_measured) -> int:
 
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_KEY = re.compile(r"^\s*vout_mean\b(.*)$")
-_LINE = re.compile(rf"^\s*vout_mean\s*=\s*({_NUMBER})\s*$")
+
+
+def read_figure(text: str, name: str) -> float:
+    """Return the number on the one line "<name> = <number>" of a bench's output."""
+    if text is None:
+        raise TrimError("no bench output given")
+    key = re.compile(rf"^\s*{re.escape(name)}\b(.*)$")
+    line_re = re.compile(rf"^\s*{re.escape(name)}\s*=\s*({_NUMBER})\s*$")
+    found = []
+    for num, line in enumerate(text.splitlines(), 1):
+        if not key.match(line):
+            continue
+        match = line_re.match(line)
+        if match is None:
+            raise TrimError(f"line {num}: garbled {name} line: {line.strip()!r}")
+        found.append((num, float(match.group(1))))
+    if not found:
+        raise TrimError(f"no line '{name} = <number>' in the bench output")
+    if len(found) > 1:
+        lines = ", ".join(str(n) for n, _ in found)
+        raise TrimError(f"{name} is printed {len(found)} times (lines {lines})")
+    return found[0][1]
 
 
 def read_vout_mean(text: str) -> float:
     """Return the number on the one line "vout_mean = <number>" of a bench's output."""
-    if text is None:
-        raise TrimError("no bench output given")
-    found = []
-    for num, line in enumerate(text.splitlines(), 1):
-        if not _KEY.match(line):
-            continue
-        match = _LINE.match(line)
-        if match is None:
-            raise TrimError(f"line {num}: garbled vout_mean line: {line.strip()!r}")
-        found.append((num, float(match.group(1))))
-    if not found:
-        raise TrimError("no line 'vout_mean = <number>' in the bench output")
-    if len(found) > 1:
-        lines = ", ".join(str(n) for n, _ in found)
-        raise TrimError(f"vout_mean is printed {len(found)} times (lines {lines})")
-    return found[0][1]
+    return read_figure(text, "vout_mean")
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -144,23 +144,30 @@ def run(deck: str, name: str, workdir: Path) -> tuple[float, int]:
 
 def run_once(deck: str, name: str, workdir: Path) -> float:
     """Run one deck with ngspice in workdir and return its vout_mean."""
+    try:
+        return trim.read_vout_mean(run_deck(deck, name, workdir))
+    except trim.TrimError as err:
+        raise BenchError(f"{name}: {err}") from None
+
+
+def run_deck(deck: str, name: str, workdir: Path, seconds: int = RUN_SECONDS) -> str:
+    """Run one deck with ngspice in workdir (as NAME.sp, its output in
+    NAME.log) and return its standard output; a failed run, or one whose
+    output names an error, a time-step stop or an abort, raises BenchError."""
     sp, log = workdir / f"{name}.sp", workdir / f"{name}.log"
     sp.write_text(deck)
     try:
         proc = subprocess.run(["ngspice", "-b", sp.name], cwd=workdir, capture_output=True,
-                              text=True, timeout=RUN_SECONDS)
+                              text=True, timeout=seconds)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran longer than {RUN_SECONDS} s") from None
+        raise BenchError(f"{name}: ngspice ran longer than {seconds} s") from None
     log.write_text(proc.stdout + proc.stderr)
     bad = [l for l in (proc.stdout + proc.stderr).splitlines()
            if re.search(r"\berror\b|timestep too small|aborted", l, re.I)]
     if proc.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): "
                          f"{bad[0] if bad else 'see ' + str(log)}")
-    try:
-        return trim.read_vout_mean(proc.stdout)
-    except trim.TrimError as err:
-        raise BenchError(f"{name}: {err}") from None
+    return proc.stdout
 
 
 def main() -> int:

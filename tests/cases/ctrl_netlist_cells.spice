@@ -1,14 +1,0 @@
-* Test cell library for tests/test_ctrl_netlist.py: the .subckt lines of five
-* sg13g2 cells, with the kit's pin order typed in (bodies left out). One header
-* is split over a continuation line, as SPICE allows.
-.subckt sg13g2_inv_1 Y A VDD VSS
-.ends
-.subckt sg13g2_nand2_1 Y A B VDD VSS
-.ends
-.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
-.ends
-.subckt sg13g2_dfrbp_1 Q Q_N CLK
-+ D RESET_B VDD VSS
-.ends
-.subckt sg13g2_tiehi L_HI VDD VSS
-.ends

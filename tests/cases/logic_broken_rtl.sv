@@ -1,0 +1,2 @@
+module gaterail_ctrl (input logic clk;
+endmodule
