@@ -72,5 +72,7 @@ else
 end
 .include benches/stress.inc
 .include benches/lv_stress.inc
+* VOUT, SKIP and the supply current for the datasheet's plots
+wrdata datasheet_regulation.txt v(vout) v(xdut.skip) i(vdd)
 .endc
 .end

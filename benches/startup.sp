@@ -65,5 +65,7 @@ meas tran vgs_s5_max max vgs5 from=$&tm0 to=$&tm1
 let vox5 = max(abs(v(xdut.xpc.n4)-v(xdut.xpc.g5)), abs(v(xdut.xpc.n4)-v(vout)))
 meas tran vox_mb5_max max vox5 from=$&tm0 to=$&tm1
 meas tran vb_min_boosting min v(xdut.xbst.vb) from=1e-6 to=$&tm1
+* VOUT and SKIP (READY is set from SKIP) for the datasheet's plots
+wrdata datasheet_startup.txt v(vout) v(xdut.skip)
 .endc
 .end

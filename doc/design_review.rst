@@ -28,8 +28,14 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
      - The compact model omits the drivers, fixed currents and divider: it reads about 5 points
        high.
      - serious
-     - the model adds those terms, measured by block runs.
-     - not built yet: the compact model stands in signoff/pending (compact_model).
+     - the model adds those terms, fitted by block runs at the corner: clkgen's and the boost
+       block's own charge a pumping cycle (drive deck), the fixed currents and the divider's
+       (parked deck), and the boost caps' charge from the BST swing through the doubler.
+     - model bench (tools/model_bench.py), row model_agreement at tt, ss_cold and ff_hot,
+       with the current breakdown beside model.efficiency_error; before CI: 0.018 pp at tt
+       (`signoff sim`), 0.06 and 0.01 pp at ss_cold and ff_hot (by hand on CI ff739db's
+       cells). With the DR2 terms (fixed 9.4, clkgen's 10.4, boost's own 19.5 uA at tt) set
+       to zero, the same fit reads 43.3 % in regulation at tt, 5.2 points above the macro.
    * - DR3
      - Gate-oxide overstress of S2 to S4 at power-up, about 3.9 V at ff_hot.
      - serious

@@ -142,7 +142,7 @@ def run_one(bench: str, dut_name: str, dut: Path, run_dir: Path,
     tag = f"{dut_name}_{bench}"
     exe = run_dir / f"{tag}.vvp"
     # The bench first: its `timescale also holds for the design's files.
-    cmd = [iverilog, "-g2012", "-gspecify", "-o", str(exe),
+    cmd = [iverilog, "-g2012", "-gspecify", "-I", str(BENCH_DIR), "-o", str(exe),
            str(BENCH_DIR / f"{bench}.sv"), str(MODEL), str(dut)] + [str(c) for c in cells]
     comp = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
     (run_dir / f"{tag}.compile.log").write_text(" ".join(cmd) + "\n" + comp.stdout + comp.stderr)

@@ -37,17 +37,7 @@ module ctrl_reset_tb;
   logic clk = 1'b1;
   logic en;          // unknown until EN_LOW_NS
   logic [3:0] trim;  // unknown until TRIM_NS
-  wire skip, clkg, boosten, ready;
-  wire [3:0] t;
-
-  gaterail_ctrl dut (
-      .clk(clk), .en(en), .skip(skip), .trim(trim),
-      .clkg(clkg), .t(t), .boosten(boosten), .ready(ready)
-  );
-
-  pump_model pm (.clk(clk), .clkg(clkg), .boosten(boosten), .t(t), .skip(skip));
-
-  always #(T / 2) clk = ~clk;
+  `include "ctrl_harness.svh"
 
   int unknown_outputs = 0;
 

@@ -46,17 +46,7 @@ module ctrl_tb;
 
   logic clk = 1'b0, en = 1'b0;
   logic [3:0] trim = 4'd8;
-  wire skip, clkg, boosten, ready;
-  wire [3:0] t;
-
-  gaterail_ctrl dut (
-      .clk(clk), .en(en), .skip(skip), .trim(trim),
-      .clkg(clkg), .t(t), .boosten(boosten), .ready(ready)
-  );
-
-  pump_model pm (.clk(clk), .clkg(clkg), .boosten(boosten), .t(t), .skip(skip));
-
-  always #(T / 2) clk = ~clk;
+  `include "ctrl_harness.svh"
 
   int failures = 0;
   string phase = "start";

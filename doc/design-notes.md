@@ -325,6 +325,46 @@ name the run that made them; each says whether it is schematic or extracted.
   corners and startup's first 3 us at tt; it is not yet run with the extracted core, nor
   the trim, headroom and startup benches at every corner, so it is not taken in this round.
 
+## Compact model
+
+### 26. Eq. 1 through the drawn core: a slope below N / (f C) and a sawtooth on 10 pF
+- Seen (model bench by hand, extracted core from CI ff739db's cells, this round): with VOUT
+  held at 3.0 V and 4.0 V the core (with clkgen and boost, every cycle pumping) delivered
+  116.1 and 72.7 uA at tt: 23.1 kOhm between the two points against eq. 1's
+  N / (f C (1 + beta)) = 24.4 kOhm with C = 7.99 pF and beta = 0.025, so a switch
+  resistance fitted through them came out at -1.35 kOhm (tt) and -1.59 kOhm (ff_hot),
+  +0.41 kOhm at ss_cold; the first fit refused a negative value and stopped at tt and
+  ff_hot. Then the open-loop output of eq. 1 stood 0.11 to 0.13 V above the transistors'
+  (4.437 against 4.326 V at tt, 3.978 against 3.847 V at ss_cold, 4.811 against 4.693 V
+  at ff_hot; open-loop deck, 10 pF and 50 uA plus the divider's current).
+- Cause: eq. 1 is a straight line through two points of a pump whose line does not pass
+  where the paper's does. What pumps beside the storage caps is not separated here (the
+  boost caps, whose charge BST pushes into the switches' nodes through the gate-boost PMOS
+  each cycle, are a candidate). The open-loop gap is the 10 pF output: each cycle steps it
+  by I / (f C_L) = 0.26 V, eq. 1 balances each transfer against the top of that sawtooth,
+  and the mean lies half a step lower.
+- Fix: eq. 1 keeps V_m (the paper's output threshold, no threshold with a boosted S5) as a
+  fitted offset beside a fitted R_sw of either sign (the model says so), and the open-loop
+  output takes the half step, I / (2 f C_L). The efficiency does not depend on either: it
+  agreed within 0.06 points at the three corners in the same runs.
+
+### 27. The drive deck stopped on its time step in the clock gate
+- Seen: the first drive deck (clkgen, boost and core with VOUT held, kit clock gate on the
+  bench clock) at tt stopped at 0.13 us, "timestep too small" at the latch node of the
+  kit's sg13g2_lgcp_1, at the sign-off's default tolerance (it had run once before the
+  0 V sources between the drivers and the core were added).
+- Fix: reltol = 1e-4 in the drive and open-loop decks' common part, as in every macro deck
+  (note 17). It ran then at the three corners.
+
+### 28. A clkgen slip that moved nothing
+- Seen: planted by hand for the model's fault, PHI1's final NMOS gated from g1p (the
+  pull-up's pre-driver) instead of g1n changed clkgen's supply current at full rate from
+  519.6 to 520.3 uA at tt (drive deck): no row and no model figure could catch it.
+- Cause: the pre-driver's edges are fast against the final stage's, so the crossover
+  current that the split gate saves is small (0.7 uA at 20 MHz).
+- Kept: the split gate (it costs nothing); the model's planted fault is another slip (the
+  doubler's flying caps at half their area, which the model sees in its boost rail v_b).
+
 ## Layout
 
 ### 18. Contact rules in the substrate rings
