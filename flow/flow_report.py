@@ -10,6 +10,10 @@ Reads what flow/run_ctrl.sh leaves in build/flow:
   - the router's violation report (5_route_drc.rpt): one
     "violation type:" block per violation, empty when there are none.
 
+A corner's report that lists a max slew, capacitance or fanout violator, or
+an unconstrained endpoint other than those the SDC leaves out on purpose
+(ALLOWED_UNCONSTRAINED), is an error too.
+
 Prints, each on its own line, setup_slack, hold_slack (worst over the
 corners, ns) and route_violations as "name = value", after a plain line per
 corner. Any missing file, missing line or unparsed number raises
@@ -33,6 +37,18 @@ _SLACK_RE = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
 _DRT_COUNT_RE = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", re.M)
 _DRT_DONE = "[INFO DRT-0198] Complete detail routing."
 _DRT_VIOL_RE = re.compile(r"^[ \t]*violation type:", re.M)
+
+
+# report_check_types -violators prints a section only when a pin breaks the
+# Liberty's or the SDC's limit.
+_DRV_RE = re.compile(r"^\s*(max slew|max capacitance|max fanout)\b", re.M | re.I)
+# check_setup -verbose lists the endpoints that no constraint reaches. The SDC
+# leaves these out of timing on purpose (flow/ctrl/constraint.sdc): clkg, the
+# gated clock itself; t[3:0], the held trim code; the trim latches' D pins,
+# the static TRIM inputs. Any other is a constraint missing.
+_UNCONSTRAINED_HEAD = re.compile(r"^Warning: There (?:are|is) (\d+) unconstrained endpoints?\.\s*$", re.M)
+ALLOWED_UNCONSTRAINED = frozenset(
+    ["clkg"] + [f"t[{i}]" for i in range(4)] + [f"g_trim[{i}].u_t/D" for i in range(4)])
 
 
 class ReportError(Exception):
@@ -66,6 +82,17 @@ def parse_sta(text, corner):
     corners = _CORNER_RE.findall(text)
     if corners != [corner]:
         raise ReportError(f"STA report of corner {corner}: names corners {corners or 'none'}")
+    drv = _DRV_RE.findall(text)
+    if drv:
+        raise ReportError(f"STA report of corner {corner}: {', '.join(sorted(set(drv)))} "
+                          "violators (report_check_types)")
+    head = _UNCONSTRAINED_HEAD.search(text)
+    if head:
+        names = text[head.end():].lstrip("\n").splitlines()[:int(head.group(1))]
+        extra = sorted({n.strip() for n in names} - ALLOWED_UNCONSTRAINED)
+        if extra:
+            raise ReportError(f"STA report of corner {corner}: unconstrained endpoints "
+                              f"beyond the SDC's own: {', '.join(extra)}")
     found = {"max": [], "min": []}
     for kind, value in _SLACK_RE.findall(text):
         found[kind].append(value)

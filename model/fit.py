@@ -162,10 +162,11 @@ def core_caps(netlist: str, cap_area: float) -> CoreCaps:
                 raise FitError(f"cap_cmim without l or w: {line}") from None
             c = cap_area * l_um * w_um + CJSW * 2 * (l_um + w_um)
             mims.append((f[1].lower(), f[2].lower(), c))
-        elif kind == "X" and f[-1].lower() not in ("sg13_hv_pmos", "sg13_hv_nmos") and \
-                not any("=" in x for x in f[1:]) and len(f) > 2:
-            raise FitError(f"pump_core is not flat (instance {f[0]} of {f[-1]}); "
-                           "the model reads the extracted core")
+        elif kind == "X":
+            model = [x for x in f[1:] if "=" not in x][-1:]  # the last word without '='
+            if not model or model[0].lower() not in ("sg13_hv_pmos", "sg13_hv_nmos"):
+                raise FitError(f"pump_core is not flat (instance {f[0]} of "
+                               f"{model[0] if model else '?'}); the model reads the extracted core")
         elif kind == "C":
             if len(f) < 4:
                 raise FitError(f"garbled capacitor line: {line}")

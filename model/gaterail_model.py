@@ -44,8 +44,9 @@ plate,
 
 which is eq. (16) for I_ig and eq. (15) with V_B for V_DD. This is eq. (12)'s
 form with I_g derived from the boost swing, not eq. (17)'s gamma I_load
-(I_g / I_load = f C_g V_B / I_load is some 20 here, not gamma = 0.06). The
-boost rail is a voltage doubler: every coulomb from V_B costs two from V_DD.
+(f C_g V_B / I_load is some 0.5 a switch at 50 uA and tt, 2.3 over the five,
+against gamma = C_g / C = 0.06). The boost rail is a voltage doubler: every
+coulomb from V_B costs two from V_DD.
 
 DR2 terms: q_clk, the clock generator's own charge a pumping cycle (its
 delay chains, NOR pairs and drivers, beyond what the PHI pull-ups put into

@@ -156,3 +156,19 @@ def test_command_missing_drt_report_fails():
     assert r.returncode == 1
     assert "detailed-routing report: cannot read" in r.stderr
     assert r.stdout == ""
+
+
+# ------------------------------------- electrical limits and unconstrained endpoints
+
+def test_max_slew_violator_fails():
+    with pytest.raises(fr.ReportError, match="max slew"):
+        fr.parse_sta(text("flow_sta_slow_max_slew.rpt"), "slow")
+
+
+def test_unconstrained_endpoint_beyond_the_sdc_fails():
+    with pytest.raises(fr.ReportError, match="ready"):
+        fr.parse_sta(text("flow_sta_slow_unconstrained_ready.rpt"), "slow")
+
+
+def test_the_sdc_own_unconstrained_endpoints_pass():
+    assert fr.parse_sta(text("flow_sta_slow_unconstrained_own.rpt"), "slow") == (38.8642, 0.3772)

@@ -156,6 +156,13 @@ def test_core_caps_refuse_a_hierarchical_core():
         mf.core_caps(text, CAP_AREA)
 
 
+def test_core_caps_refuse_a_hierarchical_core_with_parameters():
+    text = (".subckt pump_core VDD VSS PHI1 PHI2 BST1 BST2 VOUT\n"
+            "XS1 VDD n1 BST1 PHI2 VSS g1 w1 pump_switch ws=24u wb=12u cb=18u\n.ends\n")
+    with pytest.raises(mf.FitError):
+        mf.core_caps(text, CAP_AREA)
+
+
 def test_core_caps_refuse_a_missing_core():
     with pytest.raises(mf.FitError):
         mf.core_caps("* nothing\n", CAP_AREA)
@@ -242,6 +249,18 @@ def test_bench_without_its_inputs_fails(tmp_path):
                           capture_output=True, text=True, env=env, cwd=ROOT)
     assert proc.returncode == 1
     assert "SIGNOFF_HEADER" in proc.stderr
+
+
+def test_macro_out_of_regulation_says_so():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import model_bench as mb
+    with pytest.raises(mb.tb.BenchError, match="did not regulate"):
+        mb.read_macro("regulating = 0\nvout_end = 2.1\n")
+    got = mb.read_macro("regulating = 1\nvout_mean = 3.0\nripple_pp = 0.06\n"
+                        "efficiency = 38.0\nidd = 0.33\n")
+    assert got == {"vout_mean": 3.0, "ripple_pp": 0.06, "efficiency": 38.0, "idd": 0.33}
+    with pytest.raises(mb.tb.BenchError):
+        mb.read_macro("regulating = 1\nvout_mean = 3.0\n")  # the rest missing
 
 
 @pytest.mark.parametrize("macro_minus_model", [2.0, -2.0])

@@ -332,7 +332,7 @@ def trim_rows(folder: Path) -> list[dict]:
             raise DatasheetError(f"{log}: error_pct {err} does not match vout_mean {vm}")
         rows.append({"point": p.name, "vout_untrimmed": vu, "err_before": (vu / V_TARGET - 1) * 100,
                      "code": int(code), "vout_mean": vm, "err_after": err,
-                     "retries": int(figs.get("retries", 0))})
+                     "retries": int(need_figure(figs, "retries", log))})
     return rows
 
 

@@ -75,20 +75,38 @@ def block_deck(path: Path, header: str, netlist: str, params: dict[str, float]) 
     return "\n".join(lines + body) + "\n"
 
 
-def run_figures(deck: str, name: str, workdir: Path, names: tuple[str, ...]) -> tuple[dict, int]:
-    """Run a deck (once more with trapezoidal integration after a time-step
-    stop) and read the named figures from its output; (figures, retries)."""
-    retries = 0
+def run_output(deck: str, name: str, workdir: Path) -> tuple[str, int]:
+    """Run a deck, once more with trapezoidal integration after a time-step
+    stop; (its output, retries)."""
     try:
-        out = tb.run_deck(deck, name, workdir)
+        return tb.run_deck(deck, name, workdir), 0
     except tb.BenchError as err:
         if not tb.timestep_failure(str(err)):
             raise
-        out, retries = tb.run_deck(tb.with_trap(deck), name + "_trap", workdir), 1
+    return tb.run_deck(tb.with_trap(deck), name + "_trap", workdir), 1
+
+
+def read_figures(out: str, name: str, names: tuple[str, ...]) -> dict[str, float]:
+    """The named figures of a run's output; a missing or garbled one fails."""
     try:
-        return {n: trim.read_figure(out, n) for n in names}, retries
+        return {n: trim.read_figure(out, n) for n in names}
     except trim.TrimError as err:
         raise tb.BenchError(f"{name}: {err}") from None
+
+
+def run_figures(deck: str, name: str, workdir: Path, names: tuple[str, ...]) -> tuple[dict, int]:
+    """Run a deck (see run_output) and read the named figures; (figures, retries)."""
+    out, retries = run_output(deck, name, workdir)
+    return read_figures(out, name, names), retries
+
+
+def read_macro(out: str) -> dict[str, float]:
+    """The regulation deck's figures; the deck prints them only when the loop
+    regulates, so a macro out of regulation fails here with that reason."""
+    if read_figures(out, "macro", ("regulating",))["regulating"] != 1:
+        raise tb.BenchError("macro: the macro did not regulate (regulating = 0): "
+                            "no efficiency to compare")
+    return read_figures(out, "macro", ("vout_mean", "ripple_pp", "efficiency", "idd"))
 
 
 def report(p: gm.Params, op: gm.Operating, macro: dict, vol: tuple[float, float],
@@ -165,11 +183,9 @@ def main(argv: list[str] | None = None) -> int:
                                        {"vpre": vol_model, "iload_div": i_ol - I_LOAD}),
                             "open_loop", workdir, ("vout_ol",))
         retries += r
-        macro, r = run_figures(tb.make_deck(header, netlist, MACRO_CODE), "macro", workdir,
-                               ("regulating", "vout_mean", "ripple_pp", "efficiency", "idd"))
+        out, r = run_output(tb.make_deck(header, netlist, MACRO_CODE), "macro", workdir)
         retries += r
-        if macro["regulating"] != 1:
-            raise tb.BenchError("the macro did not regulate: no efficiency to compare")
+        macro = read_macro(out)
 
         op = gm.regulated(p, I_LOAD, V_REG)
         rip_model = gm.ripple(p, I_LOAD, V_REG, C_DECAP)

@@ -73,49 +73,40 @@ def load_curve(p: gm.Params) -> tuple[list[float], list[float], list[float]]:
         xs.append(i_ua)
         eff.append(op.efficiency)
         idd.append(1e6 * op.currents.total)
+    if not xs:
+        raise CurveError(f"the pump does not reach {LOADS_UA[0]} uA at {V_REG} V")
     return xs, eff, idd
 
 
-def supply_curve(p: gm.Params) -> tuple[list[float], list[float]]:
-    xs, eff = [], []
+def supply_curve(p: gm.Params) -> tuple[list[float], list[float], list[float]]:
+    """(supply V, efficiency %) at 50 uA, and the supplies where the pump does
+    not reach 50 uA at 3.0 V (left out of the curve)."""
+    xs, eff, dropped = [], [], []
     for v in SUPPLIES:
         try:
             op = gm.regulated(gm.at_supply(p, v), I_LOAD, V_REG)
         except gm.ModelError:
+            dropped.append(v)
             continue
         xs.append(v)
         eff.append(op.efficiency)
-    return xs, eff
+    if not xs:
+        raise CurveError("the pump reaches 50 uA at 3.0 V at no supply")
+    return xs, eff, dropped
 
 
 def ripple_curve(p: gm.Params) -> tuple[list[float], list[float]]:
     return DECAPS_PF, [1e3 * gm.ripple(p, I_LOAD, V_REG, c * 1e-12) for c in DECAPS_PF]
 
 
-def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description="the compact model's curves")
-    ap.add_argument("--run", required=True, help="the run that fitted the parameters")
-    ap.add_argument("--out-dir", default=str(ROOT / "doc" / "img"))
-    ap.add_argument("corners", nargs="+", help="CORNER=RUN_FOLDER of the model bench")
-    args = ap.parse_args(argv)
-    try:
-        fits = {}
-        for item in args.corners:
-            corner, sep, folder = item.partition("=")
-            if not sep or not corner or not folder:
-                raise CurveError(f"'{item}' is not CORNER=FOLDER")
-            fits[corner] = load_params(Path(folder) / "model_params.json")
-    except CurveError as err:
-        print(f"model_curves: error: {err}", file=sys.stderr)
-        return 1
-
+def plot_all(fits: dict[str, gm.Params], run: str, out: Path) -> None:
+    """Draw the three PNGs into out."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    out = Path(args.out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    note = f"compact model, fitted by the model bench: {args.run}"
+    note = f"compact model, fitted by the model bench: {run}"
 
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
     for corner, p in fits.items():
@@ -136,8 +127,11 @@ def main(argv: list[str] | None = None) -> int:
 
     fig, a = plt.subplots(figsize=(5.6, 3.4), dpi=90)
     for corner, p in fits.items():
-        xs, eff = supply_curve(p)
+        xs, eff, dropped = supply_curve(p)
         a.plot(xs, eff, marker=".", label=f"{corner} fit")
+        if dropped:
+            print(f"{corner}: the pump does not reach 50 uA at 3.0 V at "
+                  f"{', '.join(f'{v:.2f}' for v in dropped)} V; left out")
     a.set(xlabel="supply (V)", ylabel="efficiency (%)")
     a.grid(alpha=0.3)
     a.legend(fontsize=8)
@@ -163,6 +157,30 @@ def main(argv: list[str] | None = None) -> int:
     plt.close(fig)
     for name in ("model_load.png", "model_supply.png", "model_ripple.png"):
         print(f"wrote {out / name}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description="the compact model's curves")
+    ap.add_argument("--run", required=True, help="the run that fitted the parameters")
+    ap.add_argument("--out-dir", default=str(ROOT / "doc" / "img"))
+    ap.add_argument("corners", nargs="+", help="CORNER=RUN_FOLDER of the model bench")
+    args = ap.parse_args(argv)
+    try:
+        fits = {}
+        for item in args.corners:
+            corner, sep, folder = item.partition("=")
+            if not sep or not corner or not folder:
+                raise CurveError(f"'{item}' is not CORNER=FOLDER")
+            fits[corner] = load_params(Path(folder) / "model_params.json")
+    except CurveError as err:
+        print(f"model_curves: error: {err}", file=sys.stderr)
+        return 1
+
+    try:
+        plot_all(fits, args.run, Path(args.out_dir))
+    except (CurveError, gm.ModelError, OSError) as err:
+        print(f"model_curves: error: {err}", file=sys.stderr)
+        return 1
     return 0
 
 

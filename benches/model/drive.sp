@@ -8,9 +8,9 @@ model drive: clkgen, boost and pump core clocked every cycle, VOUT held
 * core's VDD pin, S1's input), i_out (A, into VOUT), i_phi (A, the positive
 * part of the PHI1 and PHI2 pins' currents into the core: what the PHI
 * drivers' pull-ups deliver from VDD), i_bst (A, the same for BST1 and BST2,
-* delivered from VB), vb (V, the boost rail's mean), vbst (V, the mean of the
-* BST high levels), k2 and k5 (the boost caps' coupling into S2's and S5's
-* gates).
+* delivered from VB), vb (V, the boost rail's mean), vbst (V, the mean of
+* BST1's and BST2's maxima over the window), k2 and k5 (the boost caps'
+* coupling into S2's and S5's gates).
 .param per=50n vpre={vhold}
 .include benches/model/drivers.inc
 VHOLD vout 0 {vhold}

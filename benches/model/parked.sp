@@ -7,7 +7,8 @@ model parked: the whole macro enabled with VOUT held above its target
 * The source's current is the divider's (and the parked pump's leakage).
 * The nodes start at the regulation bench's precharge; figures over cycles
 * 6 to 16 (0.3 to 0.8 us).
-* Prints i_fixed (A, from VDD), i_div (A, from VOUT), vhold (V).
+* Prints i_fixed (A, from VDD), i_div (A, from VOUT) and parked (1 when CLKG
+* stayed low in the window, else 0).
 .include benches/macro_sources.inc
 VRF vref_s 0 0.6
 VEN en_s 0 pwl(0 0 100n 0 101n {vdd})

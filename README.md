@@ -86,8 +86,8 @@ and run folders.
 | startup_hv_stress (with S5's \|Vgs\|, DR14) | <= 3.3 V | 2.98 V (tt), 2.42 V (ss_cold), 3.25 V (ff_hot): CI ff739db | extracted |
 | core_open_loop (pump_core alone) | >= 3.1 V | 4.163 V (tt), 3.748 V (ss_cold), 4.496 V (ff_hot): `signoff run signoff/pump_core.toml` in CI ff739db, SIGNOFF PASS (DRC, LVS, extraction; the layout fault caught) | extracted (layout) |
 | boost_rail, VB's minimum | >= 1.9 V (project row) | 2.173 V (tt), 1.960 V (ss_cold), 2.358 V (ff_hot): CI ff739db | extracted |
-| clkgen_window | >= 12 ns (project row) | 17.28 ns (tt), 12.15 ns (ss_cold), 19.23 ns (ff_hot): CI ff739db | extracted |
-| clkgen_spacing (BST at 75 % of VB before PHI falls) | >= 1.5 ns | 2.34 ns (tt), 3.56 ns (ss_cold), 1.64 ns (ff_hot): CI ff739db | extracted |
+| clkgen_window | >= 12 ns (project row) | 17.28 ns (tt), 12.15 ns (ss_cold), 19.23 ns (ff_hot): CI ff739db | schematic (clkgen and boost; the core's caps estimated) |
+| clkgen_spacing (BST at 75 % of VB before PHI falls) | >= 1.5 ns | 2.34 ns (tt), 3.56 ns (ss_cold), 1.64 ns (ff_hot): CI ff739db | schematic (clkgen and boost; the core's caps estimated) |
 | divider_ratio / divider_step | 0.1 % / -3 to 3 % | 0.0018 / +0.41 % (tt), 0.0051 / -0.59 % (ss_cold), 0.0057 / +0.31 % (ff_hot): CI ff739db | schematic divider |
 | comparator_decision | <= 10 ns | 2.43 ns (tt), 3.25 ns (ss_cold), 3.39 ns (ff_hot): CI ff739db | schematic comparator |
 

@@ -84,7 +84,7 @@ VDD, temperature and process at each corner; 50 uA into 200 pF; code 8 unless sa
 | worst hv device voltage, regulation | 2.10 (ss_cold) | 2.34 | 2.55 (ff_hot) | V | 3.3 | CI ff739db | macro, core extracted |
 | worst lv device voltage, regulation | 1.21 (ss_cold) | 1.30 | 1.40 (ff_hot) | V | 1.45 | CI ff739db | macro, core extracted |
 | boost rail VB, least under the pump's BST load | 1.960 (ss_cold) | 2.173 | 2.358 (ff_hot) | V | 1.9 | CI ff739db | boost + core extracted |
-| switch \|Vgs\| in conduction, S1 to S5, ss_cold, nominal sample | 1.58 (S2) | | 1.79 (S1) | V | 1.5 | CI ff739db | macro, core extracted |
+| switch \|Vgs\| in conduction, S1 to S5, ss_cold, least over 16 mismatch samples | 1.57 (S2) | | 1.78 (S1) | V | 1.5 | CI ff739db (nominal sample: 1.58 (S2) to 1.79 (S1)) | macro, core extracted |
 | clkgen conduction window | 12.15 (ss_cold) | 17.28 | 19.23 (ff_hot) | ns | 12 | CI ff739db | schematic |
 | clkgen BST-to-PHI spacing, least | 1.64 (ff_hot) | 2.34 | 3.56 (ss_cold) | ns | 1.5 | CI ff739db | schematic |
 | comparator decision time, 1 mV | 2.43 (tt) | 2.43 | 3.39 (ff_hot) | ns | 10 | CI ff739db | schematic |
@@ -246,7 +246,7 @@ model's loop takes one clock of latency and the charge in the second half of a c
 does not hold all the limit cycles of the transistors there. Where the supply current goes in
 regulation at 50 uA (model, tt; uA): storage caps 274.2 ((N+1) I and the top plates), bottom
 plates 2.8, boost caps through the doubler 11.9, clkgen's own 10.4, boost block's own 19.5,
-fixed 9.4 (of which the divider draws 2.5 from VOUT). Parameters at tt: C = 7.99 pF a stage,
+fixed 9.4; the divider's 2.5 uA is part of the pump's load, inside the storage term. Parameters at tt: C = 7.99 pF a stage,
 alpha = 0.0082, beta = 0.025, alpha_g = 0.027, beta_g = 0.065 (S1 to S4) and 0.43 (S5),
 V_B = 2.57 V at BST, V_m = 0.17 V and R_sw = -1.35 kOhm (eq. 1's offset and slope, fitted
 through 3.0 and 4.0 V; design notes, note 26).

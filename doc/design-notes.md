@@ -365,6 +365,27 @@ name the run that made them; each says whether it is schematic or extracted.
 - Kept: the split gate (it costs nothing); the model's planted fault is another slip (the
   doubler's flying caps at half their area, which the model sees in its boost rail v_b).
 
+### 29. The ripple stretch goal of 60 mV is missed (stretch, not met)
+- Seen: ripple into 200 pF at 50 uA, CI ff739db (extracted core): 63.5 mV (tt), 64.1 mV
+  (ss_cold), 72.2 mV (ff_hot); the 120 mV row is met.
+- Cause: a limit cycle is a burst of two or three pumping cycles (regulation.png in the
+  datasheet): the decision at one edge shows at the output only after the next cycle's
+  transfer, so one cycle more than needed is always pumped, and each cycle steps the output by
+  I_cyc / (f C_L), 24 to 31 mV at 3.0 V into 200 pF (model: the pump gives 96.7 to 125.3 uA
+  at 3.0 V, every cycle pumping).
+- Analysis (compact model, the fits of the model runs of this round, tt through `signoff
+  sim`, ss_cold and ff_hot by hand): ripple scales with the step, so with the storage caps
+  at 0.8 C (6.4 pF) the model gives 52.2 / 38.5 / 55.7 mV and at 0.7 C 46.1 / 34.7 / 46.3 mV
+  (tt / ss_cold / ff_hot). The model reads the transistors' ripple 0 %, 20 % and 11 % low at
+  those corners (datasheet, Compact model), so 0.7 C is the first step that clears 60 mV
+  with that error added (some 51 mV at ff_hot). It costs 2.1 points of efficiency at tt
+  (38.1 to 36.0 %), the reach at 3.0 V at ss_cold (96.7 to 68.1 uA, against the 52.5 uA
+  that the load and the divider draw) and open-loop output at ss_cold (model, 10 pF: 3.85 to
+  3.36 V, still above the 3.1 V row but below the plan's 3.4 V target).
+- Not done: the change redraws the core (layout/pump_core.py's storage array) and reruns
+  every row; it is left for a later round, and the goal stays listed (signoff/pending,
+  ripple_stretch_60mv). Attempts so far: this analysis only; no circuit tried.
+
 ## Layout
 
 ### 18. Contact rules in the substrate rings
