@@ -23,7 +23,7 @@ SP = globals().get("sp", "circuits/pump_core.sp")
 OUT = globals().get("out", "build/gds/pump_core.gds")
 
 # ---- constants (um) ---------------------------------------------------------
-CAP = 36.4          # storage cap unit side (pump_core.sp, XC1A..XC4D)
+CAP = None          # storage cap unit side, read from pump_core.sp (XC1A..XC4D)
 NG_S, NG_B = 4, 2   # fingers of XMS and XMB (pump_switch.sp)
 W_W = 2.0           # XMW1, XMW2 width (one finger)
 L = 0.5             # hv PMOS length, the kit's 3.3 V rating
@@ -58,6 +58,18 @@ def read_sizes(path):
             sizes[int(m.group(1))] = {k: float(kv[k]) for k in ("ws", "wb", "cb")}
     assert sorted(sizes) == [1, 2, 3, 4, 5], "XS1..XS5 not found in " + path
     return sizes
+
+
+def read_cap_side(path):
+    """The side (um) of the storage cap units XC1A..XC4D, square and all equal."""
+    sides = set()
+    for line in open(path):
+        m = re.match(r"\s*XC[1-4][A-D]\s.*cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", line, re.I)
+        if m:
+            assert m.group(1) == m.group(2), "a storage cap unit is not square: " + line
+            sides.add(float(m.group(1)))
+    assert len(sides) == 1, "XC1A..XC4D missing or of unequal sizes in " + path
+    return sides.pop()
 
 
 ly = pya.Layout()
@@ -222,7 +234,7 @@ def storage_array(top, yn, y0):
             pcell(top, "cmim", {"w": "%gu" % CAP, "l": "%gu" % CAP}, x0, y0 + j * (CAP + 3.6))
         ytop = y0 + 4 * CAP + 3 * 3.6
         box(top, "Metal5", x0 - 0.6, y0 - 0.6, x0 + CAP + 0.6, ytop + 0.6)
-        box(top, "TopMetal1", x0 + 24.0, yn - 2.0, x0 + 34.0, ytop - 0.56)
+        box(top, "TopMetal1", x0 + CAP - 12.4, yn - 2.0, x0 + CAP - 2.4, ytop - 0.56)
         phi = "PHI1" if i % 2 else "PHI2"
         yp = phi_y[phi]
         box(top, "Metal5", x0 - 0.6, yp - STRAP / 2, x0 + 9.4, y0 - 0.6)
@@ -232,6 +244,8 @@ def storage_array(top, yn, y0):
 
 
 def main():
+    global CAP
+    CAP = read_cap_side(SP)
     sizes = read_sizes(SP)
     hmax = max(max(s["ws"] / NG_S, s["wb"] / NG_B) for s in sizes.values())
     cbmax = max(s["cb"] for s in sizes.values())
