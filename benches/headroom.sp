@@ -5,7 +5,10 @@ headroom: open-loop output at 50 uA into 10 pF, skipping held off
 * switch's |Vgs| (V) averaged over its conduction window (its BST low),
 * design review DR1. vout_slope (V/us) shows that VOUT has settled in the
 * window: the mean of its second half less that of its first half, over the
-* 0.25 us between their centres (a few mV/us at most when settled).
+* 0.25 us between their centres (a few mV/us at most when settled). The nodes
+* start precharged near the open-loop output (benches/precharge_open.inc):
+* from 0 V the output was still rising at 0.5 to 0.7 V/us in the window, so
+* the figure was a lower bound of the open-loop output (design notes, note 30).
 .include benches/macro_sources.inc
 * reltol 1e-4: at the default 1e-3 this bench stopped on "timestep too small"
 * (design notes, note 17)
@@ -18,11 +21,10 @@ VT2 t2_s 0 0
 VT3 t3_s 0 {vdd}
 CL vout 0 10p
 IL vout 0 50u
+.include benches/precharge_open.inc
 * 40 clock cycles; time step up to 0.5 ns, half a clock edge; between edges the
 * step follows the integration's truncation error (method gear)
-* the 0.1 ns print step sets a smaller first step: with 0.5 ns the uic start
-* at ff_hot stopped on "timestep too small" at 5 ps (node xdut.xbst.fa)
-.tran 0.1n 2.025u 0 0.5n uic
+.tran 0.1n 2.025u 0 0.5n
 .control
 save v(vout) v(vdd) v(xdut.bst1) v(xdut.bst2) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
 + v(xdut.xpc.g1) v(xdut.xpc.g2) v(xdut.xpc.g3) v(xdut.xpc.g4) v(xdut.xpc.g5)

@@ -365,7 +365,7 @@ name the run that made them; each says whether it is schematic or extracted.
 - Kept: the split gate (it costs nothing); the model's planted fault is another slip (the
   doubler's flying caps at half their area, which the model sees in its boost rail v_b).
 
-### 29. The ripple stretch goal of 60 mV is missed (stretch, not met)
+### 29. The ripple stretch goal of 60 mV is missed (stretch, not met; three attempts)
 - Seen: ripple into 200 pF at 50 uA, CI ff739db (extracted core): 63.5 mV (tt), 64.1 mV
   (ss_cold), 72.2 mV (ff_hot); the 120 mV row is met.
 - Cause: a limit cycle is a burst of two or three pumping cycles (regulation.png in the
@@ -382,9 +382,42 @@ name the run that made them; each says whether it is schematic or extracted.
   (38.1 to 36.0 %), the reach at 3.0 V at ss_cold (96.7 to 68.1 uA, against the 52.5 uA
   that the load and the divider draw) and open-loop output at ss_cold (model, 10 pF: 3.85 to
   3.36 V, still above the 3.1 V row but below the plan's 3.4 V target).
-- Not done: the change redraws the core (layout/pump_core.py's storage array) and reruns
-  every row; it is left for a later round, and the goal stays listed (signoff/pending,
-  ripple_stretch_60mv). Attempts so far: this analysis only; no circuit tried.
+- Tried (transistors, schematic core, `signoff sim ... --schematic` on copies of the tree of
+  2f49915 with only the storage units changed; 50 uA into 200 pF):
+  - 0.7 C (units of 30.4 um): ripple 51.1 / 48.6 / 52.8 mV, efficiency 36.2 / 40.6 / 31.5 %,
+    vout_mean 2.992 / 2.990 / 2.994 V (regulation, tt / ss_cold / ff_hot): the stretch is met
+    with 7 mV to spare. The headroom bench at ss_cold (nominal sample) then reads a margin of
+    0.037 V, below the 0.1 V row, with VOUT still rising at 0.67 V/us in its window.
+  - 0.8 C (32.6 um): ripple 57.1 mV and efficiency 32.5 % at ff_hot (regulation); headroom at
+    ss_cold 0.273 V (nominal sample), VOUT rising at 0.65 V/us.
+- What stopped it: the headroom bench started every node at 0 V and took its figure between
+  1.5 and 2.0 us, before the open-loop output had settled (0.69 V/us at ss_cold in CI
+  ff739db with 8 pF too), so its figure was a lower bound that falls faster than the settled
+  output as C shrinks: the model's settled open-loop output at ss_cold (10 pF, 50 uA) is
+  3.85 V at C, 3.57 V at 0.8 C and 3.36 V at 0.7 C, against that bench's 3.54, 3.27 and
+  3.04 V. The bench now starts from precharged open-loop levels (note 30); 0.7 C to 0.75 C
+  is the next step.
+- Not done this round: either change (the core is redrawn from pump_core.sp's unit size by
+  layout/pump_core.py, which now reads it, and every row is run again). The goal stays
+  listed (signoff/pending, ripple_stretch_60mv) with its best figure, 63.5 mV at tt with C,
+  and 51.1 / 48.6 / 52.8 mV with 0.7 C on the schematic core.
+
+### 30. The headroom bench read the open-loop output before it had settled
+- Seen: CI ff739db, headroom at ss_cold: vout_margin 0.538 V with VOUT still rising at
+  0.69 V/us in the window (0.51 V/us at tt); the compact model's settled open-loop output
+  there (10 pF, 50 uA and the divider's current) is 3.85 V, a margin of 0.85 V.
+- Cause: the bench started every node at 0 V (uic) and took its figure 1.5 to 2.0 us later,
+  while the stage caps and the 10 pF were still charging: its figure was the start-up's, a
+  lower bound of the open-loop output, and it fell with C faster than the output does (note 29).
+- Fix: the bench starts from nodes precharged near the open-loop output
+  (benches/precharge_open.inc: VOUT at 3.6 VDD, the stage nodes in the regulation bench's
+  proportions), as the specification asks of steady-state benches. Nominal samples,
+  extracted core, `signoff sim` on copies of the tree of 2f49915: with 3.55 VDD,
+  vout_margin 0.863 / 1.345 / 1.724 V at ss_cold / tt / ff_hot, VOUT moving 0.10 / 0.08 /
+  0.08 V/us; with 3.6 VDD (kept), 0.867 V at ss_cold and 1.348 V at tt, 0.095 and
+  0.075 V/us: still a slow rise, so the figure stays a slight lower bound. |Vgs| of S1 to
+  S5 at ss_cold 1.759, 1.594, 1.599, 1.598, 1.731 V (from 0 V in CI ff739db: 1.79, 1.58,
+  1.58, 1.60, 1.76 V).
 
 ## Layout
 
