@@ -32,10 +32,10 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
        block's own charge a pumping cycle (drive deck), the fixed currents and the divider's
        (parked deck), and the boost caps' charge from the BST swing through the doubler.
      - model bench (tools/model_bench.py), row model_agreement at tt, ss_cold and ff_hot,
-       with the current breakdown beside model.efficiency_error; before CI: 0.018 pp at tt
-       (`signoff sim`), 0.06 and 0.01 pp at ss_cold and ff_hot (by hand on CI ff739db's
-       cells). With the DR2 terms (fixed 9.4, clkgen's 10.4, boost's own 19.5 uA at tt) set
-       to zero, the same fit reads 43.3 % in regulation at tt, 5.2 points above the macro.
+       with the current breakdown beside model.efficiency_error: 0.018, 0.057 and 0.009 pp
+       (CI 520156e, extracted core). With the DR2 terms (fixed 9.4, clkgen's 10.4, boost's
+       own 19.5 uA at tt) set to zero, the same fit (tt, CI 520156e) reads 43.3 % in
+       regulation, 5.2 points above the macro.
    * - DR3
      - Gate-oxide overstress of S2 to S4 at power-up, about 3.9 V at ff_hot.
      - serious
@@ -97,6 +97,7 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
        klu, looser tolerances and a looser truncation test were tried and dropped (design
        notes, notes 17 and 20); trapezoidal integration cut the Newton iterations a cycle by
        21 % at the same figures, not yet taken (note 25). 2 s a cycle is not reached (unmet).
-     - README, sections Simulation speed and CI: clean-clone CI run of ff739db (extracted
-       core), 90 minutes on eight cores; regulation at tt 8.3 s a cycle and startup at tt
-       9.9 s a cycle with other runs on the machine; some 4 to 5 hours on two cores (unmet).
+     - README, sections Simulation speed and CI: clean-clone CI run of 520156e (extracted
+       core, the model bench included), 75 minutes on eight cores; regulation at tt 6.1 s a
+       cycle and startup at tt 8.8 s a cycle with other runs on the machine; some 4 hours
+       on two cores (unmet).

@@ -16,9 +16,10 @@ alone (DRC clean, LVS match, extracted open-loop output 3.75 V at ss_cold), and 
 whole-macro bench simulates the core extracted from it. A compact model (model/, after Hsu
 and Lin) is fitted at each corner from block runs and held against the whole macro; the
 controller has a self-checking Icarus bench, a reset test and a run through the kit's stock
-OpenROAD flow; doc/datasheet.md is the datasheet. Every row of the specification is built;
-the stretch ripple of 60 mV and the simulation speed of design review DR16 are not met, and
-are listed in signoff/pending.
+OpenROAD flow; doc/datasheet.md is the datasheet. Every row of the specification is built
+and met at its corners in CI (Results below; both configurations SIGNOFF PASS in CI
+520156e); the stretch ripple of 60 mV and the simulation speed of design review DR16 are not
+met, and are listed in signoff/pending.
 
 ## Block diagram
 
@@ -66,30 +67,33 @@ are listed in signoff/pending.
 Each figure names its run. "extracted" means the whole macro with the pump core extracted
 from its drawn layout (devices, junction areas, coupling caps; the other blocks are
 schematics), as every bench of the macro configuration now runs; "schematic" a run before
-that. "CI ff739db" is the clean-clone CI run of commit ff739db (`bash .ci/run`, empty HOME,
+that. "CI 520156e" is the clean-clone CI run of commit 520156e (`bash .ci/run`, empty HOME,
 eight cores), whose figures were read from its report (build/signoff/gaterail/spec/values.csv)
 and run folders.
 
 | row | limit | figure (corner), run | netlist |
 |---|---|---|---|
-| function_tt / function, mean output, code 8 | 2.85 to 3.15 V / 2.76 to 3.33 V | 3.0000 V (tt), 2.9975 V (ss_cold), 3.0038 V (ff_hot): CI ff739db | extracted |
-| ripple | 120 mV (stretch 60) | 63.5 mV (tt), 64.1 mV (ss_cold), 72.2 mV (ff_hot): CI ff739db; stretch unmet at all three | extracted |
-| efficiency | 22 % (stretch 30 % at tt) | 38.1 % (tt), 42.2 % (ss_cold), 33.4 % (ff_hot), over whole limit cycles with the decap's stored energy: CI ff739db | extracted |
-| supply_current, tt | 0.8 mA | 0.329 mA: CI ff739db | extracted |
-| regulation_hv_stress / regulation_lv_stress | 3.3 V / 1.45 V | 2.34 / 1.30 V (tt), 2.10 / 1.21 V (ss_cold), 2.55 / 1.40 V (ff_hot): CI ff739db | extracted |
-| vout_trimmed, twelve points | 2.94 to 3.06 V | 2.9928 V (ff_hot, 1.08 V, 100 C) to 3.0149 V (ss_cold, 1.32 V, 0 C), all twelve points; one run (tt, 1.32 V, 0 C, trimmed) stopped on its time step with gear and ran with trapezoidal integration: CI ff739db | extracted |
-| trim_mismatch, 8 samples at tt | -2 to 2 % | -0.497 to +0.506 %, all eight samples (sample 8: both runs retried with trapezoidal integration): CI ff739db | extracted |
-| open_loop, ss_cold, 16 samples | mean - 3 sigma >= 0.1 V | 0.538 V mean, sigma 5.3 mV: 0.522 V; CI ff739db | extracted |
-| switch_vgs_s1..s5, ss_cold (plan's 1.5 V) | >= 1.5 V | 1.78, 1.57, 1.58, 1.58, 1.76 V (least of 16 samples; nominal 1.79, 1.58, 1.58, 1.60, 1.76 V): CI ff739db | extracted |
-| s1_conduction_vgs | >= 1.5 V | 2.01 V (tt), 1.79 V (ss_cold): CI ff739db | extracted |
-| startup, ss_cold | <= 25 us | 6.92 us (ss_cold; settled, skipping in the final window; run ended at 10.33 us); also 5.51 us (tt), 5.26 us (ff_hot): CI ff739db | extracted |
-| startup_hv_stress (with S5's \|Vgs\|, DR14) | <= 3.3 V | 2.98 V (tt), 2.42 V (ss_cold), 3.25 V (ff_hot): CI ff739db | extracted |
-| core_open_loop (pump_core alone) | >= 3.1 V | 4.163 V (tt), 3.748 V (ss_cold), 4.496 V (ff_hot): `signoff run signoff/pump_core.toml` in CI ff739db, SIGNOFF PASS (DRC, LVS, extraction; the layout fault caught) | extracted (layout) |
-| boost_rail, VB's minimum | >= 1.9 V (project row) | 2.173 V (tt), 1.960 V (ss_cold), 2.358 V (ff_hot): CI ff739db | extracted |
-| clkgen_window | >= 12 ns (project row) | 17.28 ns (tt), 12.15 ns (ss_cold), 19.23 ns (ff_hot): CI ff739db | schematic (clkgen and boost; the core's caps estimated) |
-| clkgen_spacing (BST at 75 % of VB before PHI falls) | >= 1.5 ns | 2.34 ns (tt), 3.56 ns (ss_cold), 1.64 ns (ff_hot): CI ff739db | schematic (clkgen and boost; the core's caps estimated) |
-| divider_ratio / divider_step | 0.1 % / -3 to 3 % | 0.0018 / +0.41 % (tt), 0.0051 / -0.59 % (ss_cold), 0.0057 / +0.31 % (ff_hot): CI ff739db | schematic divider |
-| comparator_decision | <= 10 ns | 2.43 ns (tt), 3.25 ns (ss_cold), 3.39 ns (ff_hot): CI ff739db | schematic comparator |
+| function_tt / function, mean output, code 8 | 2.85 to 3.15 V / 2.76 to 3.33 V | 3.0000 V (tt), 2.9975 V (ss_cold), 3.0038 V (ff_hot): CI 520156e | extracted |
+| ripple | 120 mV (stretch 60) | 63.5 mV (tt), 64.1 mV (ss_cold), 72.2 mV (ff_hot): CI 520156e; stretch unmet at all three | extracted |
+| efficiency | 22 % (stretch 30 % at tt) | 38.1 % (tt), 42.2 % (ss_cold), 33.4 % (ff_hot), over whole limit cycles with the decap's stored energy: CI 520156e | extracted |
+| supply_current, tt | 0.8 mA | 0.329 mA: CI 520156e | extracted |
+| regulation_hv_stress / regulation_lv_stress | 3.3 V / 1.45 V | 2.34 / 1.30 V (tt), 2.10 / 1.21 V (ss_cold), 2.55 / 1.40 V (ff_hot): CI 520156e | extracted |
+| vout_trimmed, twelve points | 2.94 to 3.06 V | 2.9928 V (ff_hot, 1.08 V, 100 C) to 3.0149 V (ss_cold, 1.32 V, 0 C), all twelve points; one run (tt, 1.32 V, 0 C, trimmed) stopped on its time step with gear and ran with trapezoidal integration: CI 520156e | extracted |
+| trim_mismatch, 8 samples at tt | -2 to 2 % | -0.497 to +0.506 %, all eight samples (sample 8: both runs retried with trapezoidal integration): CI 520156e | extracted |
+| open_loop, ss_cold, 16 samples | mean - 3 sigma >= 0.1 V | 0.866 V mean, sigma 2.2 mV: 0.860 V, from nodes precharged near the open-loop output (design notes, note 30; from 0 V, CI ff739db read 0.522 V before the output had settled): CI 520156e | extracted |
+| switch_vgs_s1..s5, ss_cold (plan's 1.5 V) | >= 1.5 V | 1.759, 1.594, 1.599, 1.598, 1.731 V (nominal sample, the rows' figures; least of the 16 samples 1.749, 1.580, 1.590, 1.586, 1.729 V): CI 520156e | extracted |
+| s1_conduction_vgs | >= 0.9 V | 1.97 V (tt), 1.76 V (ss_cold): CI 520156e | extracted |
+| startup, ss_cold | <= 25 us | 6.92 us (ss_cold; settled, skipping in the final window; run ended at 10.33 us); also 5.51 us (tt), 5.26 us (ff_hot): CI 520156e | extracted |
+| startup_hv_stress (with S5's \|Vgs\|, DR14) | <= 3.3 V | 2.98 V (tt), 2.42 V (ss_cold), 3.25 V (ff_hot): CI 520156e | extracted |
+| core_open_loop (pump_core alone) | >= 3.1 V | 4.163 V (tt), 3.748 V (ss_cold), 4.496 V (ff_hot): `signoff run signoff/pump_core.toml` in CI 520156e, SIGNOFF PASS (DRC, LVS, extraction; the layout fault caught) | extracted (layout) |
+| boost_rail, VB's minimum | >= 1.9 V (project row) | 2.173 V (tt), 1.960 V (ss_cold), 2.358 V (ff_hot): CI 520156e | extracted |
+| clkgen_window | >= 12 ns (project row) | 17.28 ns (tt), 12.15 ns (ss_cold), 19.23 ns (ff_hot): CI 520156e | schematic (clkgen and boost; the core's caps estimated) |
+| clkgen_spacing (BST at 75 % of VB before PHI falls) | >= 1.5 ns | 2.34 ns (tt), 3.56 ns (ss_cold), 1.64 ns (ff_hot): CI 520156e | schematic (clkgen and boost; the core's caps estimated) |
+| divider_ratio / divider_step | 0.1 % / -3 to 3 % | 0.0018 / +0.41 % (tt), 0.0051 / -0.59 % (ss_cold), 0.0057 / +0.31 % (ff_hot): CI 520156e | schematic divider |
+| comparator_decision | <= 10 ns | 2.43 ns (tt), 3.25 ns (ss_cold), 3.39 ns (ff_hot): CI 520156e | schematic comparator |
+| model_agreement, efficiency of the compact model against the macro | <= 3 pp | 0.018 pp (tt: 38.08 against 38.06 %), 0.057 pp (ss_cold: 42.17 / 42.23 %), 0.009 pp (ff_hot: 33.37 / 33.38 %): CI 520156e | model; extracted |
+| logic_bench / logic_reset (Icarus, RTL and synthesised netlist) | 0 / 0 | 0 failures, 0 unknown outputs: CI 520156e | logic |
+| logic_setup_slack / logic_hold_slack / logic_route (stock OpenROAD flow, slow and fast Liberty, 5 % derate) | >= 0 ns / >= 0 ns / 0 | 38.86 ns (slow), 0.129 ns (fast), 0 violations: CI 520156e | routed controller |
 
 The sign-off's report labels these figures "schematic" since the macro as a whole has no
 layout; its run folders' netlists hold pump_core as extracted by Magic, and it notes the
@@ -103,7 +107,7 @@ passives; the least margins are boost_rail 1.940 V (x_ss_cold_bcs and x_ff_hot_l
 
 The drawn core (doc/pump_core_layout.png): 196.0 um x 233.8 um = 45,832 um2; DRC: no
 violation (the kit's deck; density and antenna rules not run), LVS: 41 devices and 7 ports
-match (`signoff run signoff/pump_core.toml` in CI ff739db); `make rules` (own
+match (`signoff run signoff/pump_core.toml` in CI 520156e); `make rules` (own
 LU.b and wide-metal spacing measures): no violation.
 
 ## Sign-off
@@ -137,19 +141,20 @@ that stops on its time step once more with trapezoidal integration (note 23).
 Where the time goes and what was tried since, trapezoidal integration among it (21 % fewer
 Newton iterations a cycle, not yet taken): design notes, note 25.
 
-Cost, clean-clone CI run of ff739db (eight cores, up to eight simulations at a time, the
+Cost, clean-clone CI run of 520156e (eight cores, up to eight simulations at a time, the
 extracted pump core), ngspice's transient analysis time:
 - regulation at tt: 60 cycles, 482 accepted time points a cycle (661 with the 179 rejected),
-  2407 Newton iterations a cycle; 497 s, 8.3 s a cycle.
+  2414 Newton iterations a cycle; 365 s, 6.1 s a cycle (497 s, 8.3 s a cycle in CI ff739db,
+  the same deck and points, with more runs sharing the machine).
 - startup at tt: the run ends 3 us after the loop first skips a cycle (benches/settle_run.inc;
   28 us only when it never does), here at 8.83 us, 177 cycles; 663 time points a cycle;
-  1747 s, 9.9 s a cycle. At ss_cold: 10.33 us, 2169 s.
-- All 67 ngspice runs of gaterail's sign-off together: 34,000 s of transient analysis
-  (9.4 h, each measured while others ran), so some 4 to 5 hours on two cores against the
-  120-minute limit.
+  1547 s, 8.8 s a cycle. At ss_cold: 1833 s.
+- All 68 ngspice runs of gaterail's sign-off together (the model bench's twelve among them):
+  28,400 s of transient analysis (7.9 h, each measured while others ran), so some 4 hours on
+  two cores against the 120-minute limit; the whole CI run took 75 minutes on eight.
 
 The 2 s a cycle (3 s for start-up) of design review DR16 is not reached, by a factor of about
-four: device evaluation of the PSP models is most of the time (85 % in a profile of commit
+three to four: device evaluation of the PSP models is most of the time (85 % in a profile of commit
 82887a1), and the tolerance the benches
 need doubles the time points a cycle (224 at the default).
 
@@ -180,13 +185,17 @@ eight cores):
   0 C stopped on its time step at reltol = 1e-4 (note 23).
 - ff739db (extracted core, a trim run that stops retried with trapezoidal integration):
   green, exit 0, after 5427 s (90 minutes): gaterail SIGNOFF OPEN (29 of 35 spec items
-  passed; the six that failed, the model and logic rows, are on the pending list; the
-  planted boost fault caught), pump_core SIGNOFF PASS (DRC, LVS, extraction,
-  core_open_loop, the planted layout fault caught). Later commits change documents, this
-  README, signoff/pending (DR16's figures, the missed ripple stretch goal as a listed row)
-  and tools/gen_divider.py's comment helper with its tests (the netlist it writes is the
-  same byte for byte; the project's tests and `make rules` were run, CI was not run again).
-The startup runs start last (signoff runs the benches in the specification's order); the one
-at ss_cold ended some 50 minutes after the run's trim and headroom benches. On two cores a
-whole run would take some 4 to 5 hours (see Simulation speed), far over the 120-minute limit:
-design review DR16 is not met.
+  passed; the six that failed, the model and logic rows, were on the pending list).
+- 685fdff (the compact model, the controller's checks, the datasheet): stopped by hand after
+  some 7 minutes to take in a review's corrections.
+- 520156e (those corrections; the headroom bench precharged, design notes, note 30): green,
+  exit 0, after 4488 s (75 minutes): gaterail SIGNOFF PASS (35 of 35 spec items, the three
+  planted faults caught: the doubler's refill pair diode-connected and its flying caps at
+  half area by boost_rail, the trim latches' lost inversion by logic_bench), pump_core
+  SIGNOFF PASS (DRC, LVS, extraction, core_open_loop, the planted layout fault caught). The
+  stretch ripple row is printed as missed (72.2 mV at ff_hot). Later commits change
+  documents, this README, signoff/pending (own rows' text) and the datasheet's plots; CI was
+  not run again.
+The startup runs start last (signoff runs the benches in the specification's order). On two
+cores a whole run would take some 4 hours (see Simulation speed), over the 120-minute
+limit: design review DR16 is not met.

@@ -328,7 +328,8 @@ name the run that made them; each says whether it is schematic or extracted.
 ## Compact model
 
 ### 26. Eq. 1 through the drawn core: a slope below N / (f C) and a sawtooth on 10 pF
-- Seen (model bench by hand, extracted core from CI ff739db's cells, this round): with VOUT
+- Seen (`python3 tools/model_bench.py` by hand on the working tree before f122c7a, with the
+  headers and cells of CI ff739db, extracted core): with VOUT
   held at 3.0 V and 4.0 V the core (with clkgen and boost, every cycle pumping) delivered
   116.1 and 72.7 uA at tt: 23.1 kOhm between the two points against eq. 1's
   N / (f C (1 + beta)) = 24.4 kOhm with C = 7.99 pF and beta = 0.025, so a switch
@@ -373,8 +374,8 @@ name the run that made them; each says whether it is schematic or extracted.
   transfer, so one cycle more than needed is always pumped, and each cycle steps the output by
   I_cyc / (f C_L), 24 to 31 mV at 3.0 V into 200 pF (model: the pump gives 96.7 to 125.3 uA
   at 3.0 V, every cycle pumping).
-- Analysis (compact model, the fits of the model runs of this round, tt through `signoff
-  sim`, ss_cold and ff_hot by hand): ripple scales with the step, so with the storage caps
+- Analysis (compact model, the fits of the model bench's runs before f122c7a: tt through
+  `signoff sim`, ss_cold and ff_hot by hand on CI ff739db's cells): ripple scales with the step, so with the storage caps
   at 0.8 C (6.4 pF) the model gives 52.2 / 38.5 / 55.7 mV and at 0.7 C 46.1 / 34.7 / 46.3 mV
   (tt / ss_cold / ff_hot). The model reads the transistors' ripple 0 %, 20 % and 11 % low at
   those corners (datasheet, Compact model), so 0.7 C is the first step that clears 60 mV
@@ -418,6 +419,9 @@ name the run that made them; each says whether it is schematic or extracted.
   0.075 V/us: still a slow rise, so the figure stays a slight lower bound. |Vgs| of S1 to
   S5 at ss_cold 1.759, 1.594, 1.599, 1.598, 1.731 V (from 0 V in CI ff739db: 1.79, 1.58,
   1.58, 1.60, 1.76 V).
+- In CI 520156e: open_loop 0.860 V (mean - 3 sigma of 16 samples at ss_cold, mean 0.866 V,
+  against 0.522 V from 0 V in CI ff739db); the five switch_vgs rows met, least 1.594 V (S2,
+  nominal), 1.580 V over the 16 samples.
 
 ## Layout
 
