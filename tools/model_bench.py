@@ -77,13 +77,8 @@ def block_deck(path: Path, header: str, netlist: str, params: dict[str, float]) 
 
 def run_output(deck: str, name: str, workdir: Path) -> tuple[str, int]:
     """Run a deck, once more with trapezoidal integration after a time-step
-    stop; (its output, retries)."""
-    try:
-        return tb.run_deck(deck, name, workdir), 0
-    except tb.BenchError as err:
-        if not tb.timestep_failure(str(err)):
-            raise
-    return tb.run_deck(tb.with_trap(deck), name + "_trap", workdir), 1
+    stop (the trim bench's retrying); (its output, retries)."""
+    return tb.retrying(tb.run_deck, deck, name, workdir)
 
 
 def read_figures(out: str, name: str, names: tuple[str, ...]) -> dict[str, float]:

@@ -99,6 +99,17 @@ def ripple_curve(p: gm.Params) -> tuple[list[float], list[float]]:
     return DECAPS_PF, [1e3 * gm.ripple(p, I_LOAD, V_REG, c * 1e-12) for c in DECAPS_PF]
 
 
+def _finish(plt, fig, axes, title: str, fontsize: int, path: Path) -> None:
+    """Grid and legend on each axis, the title, and the PNG written."""
+    for a in axes:
+        a.grid(alpha=0.3)
+        a.legend(fontsize=8)
+    fig.suptitle(title, fontsize=fontsize)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def plot_all(fits: dict[str, gm.Params], run: str, out: Path) -> None:
     """Draw the three PNGs into out."""
     import matplotlib
@@ -117,13 +128,8 @@ def plot_all(fits: dict[str, gm.Params], run: str, out: Path) -> None:
             print(f"{corner}: the pump reaches {xs[-1]} uA at 3.0 V; the curve ends there")
     a1.set(xlabel="load current (uA)", ylabel="efficiency (%)")
     a2.set(xlabel="load current (uA)", ylabel="supply current (uA)")
-    for a in (a1, a2):
-        a.grid(alpha=0.3)
-        a.legend(fontsize=8)
-    fig.suptitle(f"Efficiency and supply current against load, 3.0 V\n{note}", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out / "model_load.png")
-    plt.close(fig)
+    _finish(plt, fig, (a1, a2), f"Efficiency and supply current against load, 3.0 V\n{note}",
+            9, out / "model_load.png")
 
     fig, a = plt.subplots(figsize=(5.6, 3.4), dpi=90)
     for corner, p in fits.items():
@@ -133,13 +139,8 @@ def plot_all(fits: dict[str, gm.Params], run: str, out: Path) -> None:
             print(f"{corner}: the pump does not reach 50 uA at 3.0 V at "
                   f"{', '.join(f'{v:.2f}' for v in dropped)} V; left out")
     a.set(xlabel="supply (V)", ylabel="efficiency (%)")
-    a.grid(alpha=0.3)
-    a.legend(fontsize=8)
-    fig.suptitle("Efficiency against supply, 50 uA, 3.0 V (first-order supply law)\n"
-                 f"{note}", fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "model_supply.png")
-    plt.close(fig)
+    _finish(plt, fig, (a,), "Efficiency against supply, 50 uA, 3.0 V (first-order supply law)\n"
+            f"{note}", 7, out / "model_supply.png")
 
     fig, a = plt.subplots(figsize=(5.6, 3.4), dpi=90)
     for corner, p in fits.items():
@@ -149,12 +150,8 @@ def plot_all(fits: dict[str, gm.Params], run: str, out: Path) -> None:
     a.set(xlabel="decap (pF)", ylabel="ripple p-p (mV)", xscale="log")
     a.set_xticks(DECAPS_PF, [str(c) for c in DECAPS_PF])
     a.minorticks_off()
-    a.grid(alpha=0.3)
-    a.legend(fontsize=8)
-    fig.suptitle(f"Ripple against decap, 50 uA, 3.0 V\n{note}", fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "model_ripple.png")
-    plt.close(fig)
+    _finish(plt, fig, (a,), f"Ripple against decap, 50 uA, 3.0 V\n{note}", 7,
+            out / "model_ripple.png")
     for name in ("model_load.png", "model_supply.png", "model_ripple.png"):
         print(f"wrote {out / name}")
 

@@ -130,16 +130,21 @@ def with_trap(deck: str) -> str:
     raise BenchError("the deck has no .option line to follow")
 
 
-def run(deck: str, name: str, workdir: Path) -> tuple[float, int]:
-    """Run one deck and return (vout_mean, retries): once more with
+def retrying(once, deck: str, name: str, workdir: Path):
+    """(once(deck, name, workdir), retries): once more, as NAME_trap, with
     trapezoidal integration (retries = 1) if ngspice stopped on its time step,
-    else retries = 0."""
+    else retries = 0; any other failure, or a second one, raises."""
     try:
-        return run_once(deck, name, workdir), 0
+        return once(deck, name, workdir), 0
     except BenchError as err:
         if not timestep_failure(str(err)):
             raise
-    return run_once(with_trap(deck), name + "_trap", workdir), 1
+    return once(with_trap(deck), name + "_trap", workdir), 1
+
+
+def run(deck: str, name: str, workdir: Path) -> tuple[float, int]:
+    """Run one deck and return (vout_mean, retries), retrying as retrying() says."""
+    return retrying(run_once, deck, name, workdir)
 
 
 def run_once(deck: str, name: str, workdir: Path) -> float:
