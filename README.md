@@ -186,6 +186,8 @@ eight cores):
 - ff739db (extracted core, a trim run that stops retried with trapezoidal integration):
   green, exit 0, after 5427 s (90 minutes): gaterail SIGNOFF OPEN (29 of 35 spec items
   passed; the six that failed, the model and logic rows, were on the pending list).
+- f122c7a: .ci/run stopped at once on a quote inside its FLOW_HOME check's message (bash
+  read it as a quote); 685fdff mends it.
 - 685fdff (the compact model, the controller's checks, the datasheet): stopped by hand after
   some 7 minutes to take in a review's corrections.
 - 520156e (those corrections; the headroom bench precharged, design notes, note 30): green,

@@ -360,7 +360,8 @@ name the run that made them; each says whether it is schematic or extracted.
 ### 28. A clkgen slip that moved nothing
 - Seen: planted by hand for the model's fault, PHI1's final NMOS gated from g1p (the
   pull-up's pre-driver) instead of g1n changed clkgen's supply current at full rate from
-  519.6 to 520.3 uA at tt (drive deck): no row and no model figure could catch it.
+  519.6 to 520.3 uA at tt (drive deck by hand, with CI ff739db's tt header and cells,
+  the pump core extracted, that one line changed): no row and no model figure could catch it.
 - Cause: the pre-driver's edges are fast against the final stage's, so the crossover
   current that the split gate saves is small (0.7 uA at 20 MHz).
 - Kept: the split gate (it costs nothing); the model's planted fault is another slip (the
