@@ -196,8 +196,10 @@ eight cores):
   half area by boost_rail, the trim latches' lost inversion by logic_bench), pump_core
   SIGNOFF PASS (DRC, LVS, extraction, core_open_loop, the planted layout fault caught). The
   stretch ripple row is printed as missed (72.2 mV at ff_hot). Later commits change
-  documents, this README, signoff/pending (own rows' text) and the datasheet's plots; CI was
-  not run again.
+  documents, this README, signoff/pending (own rows' text) and the datasheet's plots, and
+  219bc98 folds the model bench's time-step retry into the trim bench's and gives the model
+  curves' plots one finishing helper (the project's tests and `make rules` run, the curves
+  redrawn identical pixel for pixel); CI was not run again.
 The startup runs start last (signoff runs the benches in the specification's order). On two
 cores a whole run would take some 4 hours (see Simulation speed), over the 120-minute
 limit: design review DR16 is not met.
