@@ -41,6 +41,10 @@ IL vout 0 50u
 .control
 save v(vddb) i(vddb) v(bst1) v(bst2) v(su1) v(su2) v(bl1) v(bl2) v(boosten) v(ck) v(xb.bl1b) v(xb.bl2b) v(xb.cka) v(xb.ckb) v(xb.ckx) v(xb.enb) v(xb.fa) v(xb.fb) v(xb.l1) v(xb.l1b) v(xb.l2) v(xb.l2b) v(xb.nwp) v(xb.pg) v(xb.pgb) v(xb.s1) v(xb.s2) v(xb.vb)
 run
+* simulation cost of the run (time points, iterations, rejected steps);
+* cycles: the run's 1160 ns over the 50 ns clock period
+let cycles = 1160e-9/50e-9
+.include benches/profile.inc
 meas tran vb_min min v(xb.vb) from=960n to=1160n
 meas tran vb_pre find v(xb.vb) at=111n
 * BST1 rises at edge 22 (BL1 at 1110.5 ns), BST2 at 1085.5 ns; levels of VB

@@ -97,6 +97,10 @@ save v(phi1) v(phi2) v(bst1) v(bst2) v(bl1) v(bl2) v(boosten) v(vddc) i(vdut) i(
 * ==== heavy run ====
 * step cap 1 ns between edges; the edges themselves are step-controlled
 tran 0.1n 745n 0 1n uic
+* simulation cost of the run (time points, iterations, rejected steps);
+* cycles: the run's 745 ns over the 50 ns clock period
+let cycles = 745e-9/50e-9
+.include benches/profile.inc
 
 let vd = vecmax(v(vddc))
 let v10 = 0.1*vd
@@ -305,6 +309,10 @@ print park_ok soft_ok glitch_ok
 alterparam wst=11.4u
 reset
 tran 0.1n 660n 0 1n uic
+* simulation cost of the run (time points, iterations, rejected steps);
+* cycles: the run's 660 ns over the 50 ns clock period
+let cycles = 660e-9/50e-9
+.include benches/profile.inc
 meas tran kb1r when v(bst1)=$svb75 rise=1 from=603n
 meas tran kp2f when v(phi2)=$sv50 fall=1 from=603n
 meas tran kp1r when v(phi1)=$sv50 rise=1 from=603n

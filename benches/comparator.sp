@@ -41,6 +41,11 @@ CLDW skip 0 2f
 .control
 save v(inp) v(inn) v(clk) v(skip) v(vdd) i(VDD)
 tran 0.1n 1.976u
+* simulation cost of the run (time points, iterations, rejected steps);
+* cycles: the run's 1.976 us over the 50 ns clock period; before
+* linearize, which replaces the time vector
+let cycles = 1.976e-6/50e-9
+.include benches/profile.inc
 * uniform 0.1 ns grid: sample k is at index round(t/0.1 ns)
 linearize v(inp) v(inn) v(clk) v(skip) v(vdd) i(VDD)
 let dt = 1e-10

@@ -69,6 +69,11 @@ alterparam b2 = 0
 alterparam b3 = 1
 reset
 tran 0.2n 700n
+* simulation cost of the run (time points, iterations, rejected steps);
+* cycles: the run's 700 ns over the 50 ns clock period (the 16
+* operating points before it are not in the count)
+let cycles = 700e-9/50e-9
+.include benches/profile.inc
 * FB is sampled just before rising CLK edges (25 ns + k 50 ns), so the
 * comparator's kickback is not in the samples
 meas tran fb0 find v(fb) at=174n

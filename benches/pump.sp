@@ -31,6 +31,10 @@ save v(vdd) i(vdd) v(p1s) v(p2s) v(b1s) v(b2s) i(vp1) i(vp2) i(vb1) i(vb2) v(bst
 + v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5)
 + v(xdut.w1) v(xdut.w2) v(xdut.w3) v(xdut.w4) v(xdut.w5)
 run
+* simulation cost of the run (time points, iterations, rejected steps);
+* cycles: the run's 2.025 us over the 50 ns clock period
+let cycles = 2.025e-6/50e-9
+.include benches/profile.inc
 let tm0 = 1.025e-6
 let tm1 = 2.025e-6
 meas tran vol avg v(vout) from=$&tm0 to=$&tm1

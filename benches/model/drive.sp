@@ -19,6 +19,10 @@ VHOLD vout 0 {vhold}
 save i(vddc) i(vddb) i(vddp) i(vhold) i(vmp1) i(vmp2) i(vmb1) i(vmb2) v(xbst.vb) v(bst1) v(bst2)
 + v(xpc.g2) v(xpc.g5)
 run
+* simulation cost of the run (time points, iterations, rejected steps);
+* cycles: the run's 1.5 us over the 50 ns clock period
+let cycles = 1.5e-6/50e-9
+.include benches/profile.inc
 let tm0 = 0.5e-6
 let tm1 = 1.5e-6
 let ipos = i(vmp1)*(i(vmp1) gt 0) + i(vmp2)*(i(vmp2) gt 0)

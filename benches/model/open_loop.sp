@@ -14,6 +14,10 @@ IL vout 0 {50u + iload_div}
 .control
 save v(vout)
 run
+* simulation cost of the run (time points, iterations, rejected steps);
+* cycles: the run's 2 us over the 50 ns clock period
+let cycles = 2e-6/50e-9
+.include benches/profile.inc
 meas tran vol avg v(vout) from=1e-6 to=2e-6
 let vout_ol = vol
 print vout_ol

@@ -32,6 +32,10 @@ VHOLD vout 0 {vhold}
 .control
 save v(vdd) i(vdd) i(vhold) v(xdut.skip) v(xdut.clkg)
 run
+* simulation cost of the run (time points, iterations, rejected steps);
+* cycles: the run's 0.8 us over the 50 ns clock period
+let cycles = 0.8e-6/50e-9
+.include benches/profile.inc
 let tm0 = 0.3e-6
 let tm1 = 0.8e-6
 meas tran idd avg i(vdd) from=$&tm0 to=$&tm1

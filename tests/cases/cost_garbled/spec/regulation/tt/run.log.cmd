@@ -1,0 +1,1 @@
+cd spec/regulation/tt && stdbuf -oL ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd spec/logic/tt && python3 tools/logic_bench.py

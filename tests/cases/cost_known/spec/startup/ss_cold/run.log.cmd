@@ -1,0 +1,1 @@
+cd spec/startup/ss_cold && stdbuf -oL ngspice -b run.sp
