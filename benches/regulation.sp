@@ -11,20 +11,7 @@ regulation: whole macro in regulation, 50 uA into 200 pF, trim code 8
 * those figures would describe its droop. Always prints vout_end (mean of the
 * last 10 cycles, V) and the worst hv and lv device voltages (V).
 .include benches/macro_sources.inc
-* reltol 1e-4: at the default 1e-3 the operating point with the precharge
-* held failed at ss_cold (design notes, note 17)
-.option reltol=1e-4
-.include benches/precharge.inc
-VRF vref_s 0 0.6
-* EN rises after two clock cycles, so the controller captures the trim code
-VEN en_s 0 pwl(0 0 100n 0 101n {vdd})
-VT0 t0_s 0 0
-VT1 t1_s 0 0
-VT2 t2_s 0 0
-VT3 t3_s 0 {vdd}
-* The tile: its 200 pF decap and the 50 uA that its switches' gates draw
-CL vout 0 200p
-IL vout 0 50u
+.include benches/regulation_fixture.inc
 * 60 clock cycles: the limit cycles last several clock cycles, and 40 left
 * only 17 cycles between the first and the last resume edge after 0.525 us
 * (34 cycles in this run, regulation tt); time step up to 0.5 ns

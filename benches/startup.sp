@@ -16,19 +16,7 @@ startup: whole macro from EN rising, VOUT discharged, 50 uA into 200 pF
 * gate-boost PMOS, between its gate (N4) and the switch gate or VOUT
 * (design review DR14).
 .include benches/macro_sources.inc
-* reltol 1e-4: at the default 1e-3 this bench stopped on "timestep too small"
-* (design notes, note 17)
-.option reltol=1e-4
-VRF vref_s 0 0.6
-VEN en_s 0 pwl(0 0 100n 0 101n {vdd})
-VT0 t0_s 0 0
-VT1 t1_s 0 0
-VT2 t2_s 0 0
-VT3 t3_s 0 {vdd}
-CL vout 0 200p
-IL vout 0 50u
-* the time as a voltage, for the run's stop conditions (settle_run.inc)
-VTM tsec 0 pwl(0 0 1 1)
+.include benches/startup_fixture.inc
 * time step up to 0.5 ns, as the other macro benches; the 0.1 ns print step
 * sets a smaller first step: with 0.5 ns (and 1 or 2 ns) the uic start at
 * ff_hot stopped on "timestep too small" at 5 ps (node xdut.xbst.fa)
@@ -59,12 +47,7 @@ let tm0 = t_en
 let tm1 = t_end
 .include benches/stress.inc
 .include benches/lv_stress.inc
-* S5 in start-up (DR14): its |Vgs| and its gate-boost PMOS's oxide
-let vgs5 = max(v(xdut.xpc.n4)-v(xdut.xpc.g5), v(vout)-v(xdut.xpc.g5))
-meas tran vgs_s5_max max vgs5 from=$&tm0 to=$&tm1
-let vox5 = max(abs(v(xdut.xpc.n4)-v(xdut.xpc.g5)), abs(v(xdut.xpc.n4)-v(vout)))
-meas tran vox_mb5_max max vox5 from=$&tm0 to=$&tm1
-meas tran vb_min_boosting min v(xdut.xbst.vb) from=1e-6 to=$&tm1
+.include benches/startup_measures.inc
 * VOUT and SKIP (READY is set from SKIP) for the datasheet's plots
 wrdata datasheet_startup.txt v(vout) v(xdut.skip)
 .endc

@@ -341,6 +341,44 @@ def test_main_prints_code_error_and_retries(monkeypatch, tmp_path, capsys, retri
     assert figure(out, "retries") == total
 
 
+def test_main_runs_once_at_the_trim_point_when_the_code_stays(monkeypatch, tmp_path, capsys):
+    # at 1.2 V and 27 C (a mismatch sample) with code 8 the trimmed run is the
+    # untrimmed run: one simulation, its figure
+    trim_env(monkeypatch, tmp_path)
+    (tmp_path / "header.sp").write_text(trim_bench.at_trim_point(HEADER))
+    names = []
+
+    def one(deck, name, workdir):
+        names.append(name)
+        return 3.004, 0
+    monkeypatch.setattr(trim_bench, "run", one)
+    assert trim_bench.main() == 0
+    out = capsys.readouterr().out
+    assert names == ["untrimmed"]
+    assert figure(out, "code") == 8 and figure(out, "runs") == 1
+    assert figure(out, "vout_mean") == pytest.approx(3.004)
+
+
+@pytest.mark.parametrize("at_trim_point, vout, runs", [(True, 2.96, 2), (False, 3.0, 2)])
+def test_main_runs_twice_when_the_code_or_the_point_differs(monkeypatch, tmp_path, capsys,
+                                                            at_trim_point, vout, runs):
+    # code 9 at the trim point, or code 8 at another point: two simulations
+    trim_env(monkeypatch, tmp_path)
+    if at_trim_point:
+        (tmp_path / "header.sp").write_text(trim_bench.at_trim_point(HEADER))
+    names = []
+
+    def one(deck, name, workdir):
+        names.append(name)
+        return (vout, 0) if name == "untrimmed" else (3.001, 0)
+    monkeypatch.setattr(trim_bench, "run", one)
+    assert trim_bench.main() == 0
+    out = capsys.readouterr().out
+    assert names == ["untrimmed", "trimmed"]
+    assert figure(out, "runs") == runs
+    assert figure(out, "vout_mean") == pytest.approx(3.001)
+
+
 # --- slope.inc: VOUT still moving in the headroom window ---------------------
 @pytest.mark.parametrize("end, slope", [(3.0, 0.2), (2.9, 0.0), (2.85, -0.1)])
 def test_slope_known_answer(tmp_path, end, slope):
@@ -359,6 +397,67 @@ def test_slope_without_window_gives_no_figure(tmp_path):
     text = out.stdout + out.stderr
     assert re.search(r"error", text, re.I)
     assert not re.search(r"^vout_slope\s*=\s*[-+0-9.]", text, re.M)
+
+
+# --- peak_time.inc: when the start-up stress peaked ------------------------
+def run_peak_time(tmp_path, wave):
+    return run_case(tmp_path, "peak_time_known.sp", {
+        "PEAK_TIME_INC": ROOT / "benches" / "peak_time.inc", "HV_WAVE": wave})
+
+
+@pytest.mark.parametrize("peak_at", [0.8, 3.2])
+def test_peak_time_finds_the_peak_early_or_late(tmp_path, peak_at):
+    out = run_peak_time(tmp_path, f"pwl(0 2.0 {peak_at}u 3.0 4u 2.5)")
+    assert figure(out, "t_hv_vmax") == pytest.approx(peak_at, abs=0.011)
+    assert figure(out, "hv_peak_lead") == pytest.approx(4.0 - peak_at, abs=0.011)
+
+
+def test_peak_time_of_a_stress_still_rising_has_no_lead(tmp_path):
+    out = run_peak_time(tmp_path, "pwl(0 2.0 4u 3.0)")
+    assert figure(out, "hv_peak_lead") == pytest.approx(0.0, abs=0.011)
+
+
+def test_peak_time_without_stress_gives_no_figure(tmp_path):
+    text = (CASES / "peak_time_known.sp").read_text().replace("let hvall = v(hv)\n", "")
+    case = tmp_path / "peak_nohv.sp"
+    case.write_text(text.replace("PEAK_TIME_INC", str(ROOT / "benches" / "peak_time.inc"))
+                    .replace("HV_WAVE", "1"))
+    out = subprocess.run([NGSPICE, "-b", case.name], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    assert not re.search(r"^hv_peak_lead\s*=\s*[-+0-9.]", out.stdout + out.stderr, re.M)
+
+
+# --- count_run.inc: the trim runs end on a count of resume edges -----------
+SKIP_TRAIN = "pulse(0 1.2 0.5u 1n 1n 0.2u 0.4u)"
+
+
+def run_count_run(tmp_path, skip=SKIP_TRAIN, n_edges=5):
+    return run_case(tmp_path, "count_run_known.sp", {
+        "COUNT_RUN_INC": ROOT / "benches" / "count_run.inc", "SKIP_WAVE": skip,
+        "N_EDGES": n_edges})
+
+
+@pytest.mark.parametrize("n_edges, t_end", [(5, 2.7e-6), (2, 1.5e-6)])
+def test_count_run_stops_at_the_nth_falling_edge_after_t_from(tmp_path, n_edges, t_end):
+    # the falling edge at 0.7 us lies before t_from and is not counted; the
+    # rising edges are not counted either (they would stop it 0.2 us early)
+    out = run_count_run(tmp_path, n_edges=n_edges)
+    assert figure(out, "n_seen") == n_edges
+    assert figure(out, "t_end") == pytest.approx(t_end, abs=0.01e-6)
+
+
+def test_count_run_without_skip_runs_to_t_max_and_counts_none(tmp_path):
+    out = run_count_run(tmp_path, skip="0")
+    assert figure(out, "n_seen") == 0
+    assert figure(out, "t_end") == pytest.approx(4e-6, abs=1e-9)
+
+
+def test_count_run_with_too_few_edges_reaches_t_max(tmp_path):
+    # SKIP falls only at 1.1 and 1.5 us: two of five
+    out = run_count_run(tmp_path, skip="pwl(0 0 0.9u 0 0.901u 1.2 1.1u 1.2 1.101u 0 "
+                        "1.3u 0 1.301u 1.2 1.5u 1.2 1.501u 0 4u 0)")
+    assert figure(out, "n_seen") == 2
+    assert figure(out, "t_end") == pytest.approx(4e-6, abs=1e-9)
 
 
 # --- settle_run.inc: the start-up run ends once regulation has been shown ----

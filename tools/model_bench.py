@@ -63,6 +63,7 @@ MACRO_CODE = trim.MID_CODE
 DRIVE_DECK = ROOT / "benches" / "model" / "drive.sp"
 PARKED_DECK = ROOT / "benches" / "model" / "parked.sp"
 OPEN_DECK = ROOT / "benches" / "model" / "open_loop.sp"
+MACRO_DECK = ROOT / "benches" / "regulation.sp"
 
 
 def block_deck(path: Path, header: str, netlist: str, params: dict[str, float]) -> str:
@@ -178,7 +179,7 @@ def main(argv: list[str] | None = None) -> int:
                                        {"vpre": vol_model, "iload_div": i_ol - I_LOAD}),
                             "open_loop", workdir, ("vout_ol",))
         retries += r
-        out, r = run_output(tb.make_deck(header, netlist, MACRO_CODE), "macro", workdir)
+        out, r = run_output(tb.make_deck(header, netlist, MACRO_CODE, MACRO_DECK), "macro", workdir)
         retries += r
         macro = read_macro(out)
 

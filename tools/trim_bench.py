@@ -7,17 +7,22 @@ cells) in the environment; it works in SIGNOFF_DIR. The specification
 (section The product) sets the code once at 1.2 V and 27 C at the corner's
 process, then holds it:
 
-1. the untrimmed run: the regulation deck at code 8, with the point's header
-   moved to 1.2 V and 27 C (same process, same mismatch sample);
+1. the untrimmed run: the trim deck (benches/trim_run.sp, the regulation
+   bench's circuit run until four whole limit cycles after settling) at code
+   8, with the point's header moved to 1.2 V and 27 C (same process, same
+   mismatch sample);
 2. the trim procedure (tools/trim.py) picks the code from its vout_mean;
 3. the trimmed run: the same deck at that code, at the point's supply and
-   temperature.
+   temperature. Where the point is the trim point itself (1.2 V, 27 C: the
+   mismatch samples) and the code is 8, the trimmed run would be the
+   untrimmed run again, the same deck behind the same header: its figure is
+   that run's, and it is not simulated twice.
 
-Prints vout_untrimmed (V), code, vout_mean (V) and error_pct (% of 3.0 V).
-Exits non-zero, with the reason on standard error, when a run fails or its
-output can't be read.
+Prints vout_untrimmed (V), code, vout_mean (V), error_pct (% of 3.0 V) and
+runs (the simulations made, 1 or 2). Exits non-zero, with the reason on
+standard error, when a run fails or its output can't be read.
 
-Both runs take the regulation deck as it is, with its own reltol = 1e-4
+Both runs take the trim deck with the regulation bench's own reltol = 1e-4
 (design notes, note 17). Runs at the sign-off's default tolerance, retried at
 1e-4 after a time-step stop, were tried and dropped: with the extracted core
 most of them stopped and ran twice (design notes, note 23). A run that ngspice
@@ -40,7 +45,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import trim  # noqa: E402  (the trim procedure, product code beside this file)
 
-DECK = ROOT / "benches" / "regulation.sp"
+DECK = ROOT / "benches" / "trim_run.sp"
 TRIM_VDD = 1.2  # V, where the code is set
 TRIM_TEMP = 27  # C
 RUN_SECONDS = 1500  # a run that takes longer has hung
@@ -92,9 +97,10 @@ def inline(path: Path, seen: tuple = ()) -> list[str]:
     return lines
 
 
-def make_deck(header: str, netlist: str, code: int) -> str:
-    """The regulation deck at a code, behind the given header and cells."""
-    body = inline(DECK)
+def make_deck(header: str, netlist: str, code: int, deck: Path = DECK) -> str:
+    """A deck (the trim deck unless given) at a code, behind the given header
+    and cells."""
+    body = inline(deck)
     title, body = body[0], body[1:]
     sources = code_sources(code)
     found = set()
@@ -185,10 +191,16 @@ def main() -> int:
         header = Path(header_path).read_text()
         Path(netlist).read_text()  # must exist and be readable
         workdir = Path(workdir)
-        v_untrimmed, r_untrimmed = run(
-            make_deck(at_trim_point(header), netlist, trim.MID_CODE), "untrimmed", workdir)
+        untrimmed_deck = make_deck(at_trim_point(header), netlist, trim.MID_CODE)
+        v_untrimmed, r_untrimmed = run(untrimmed_deck, "untrimmed", workdir)
         code = trim.trim_code(v_untrimmed)
-        v_trimmed, r_trimmed = run(make_deck(header, netlist, code), "trimmed", workdir)
+        trimmed_deck = make_deck(header, netlist, code)
+        if trimmed_deck == untrimmed_deck:
+            # the same deck at the same point and code: that run is the trimmed run
+            v_trimmed, r_trimmed, runs = v_untrimmed, 0, 1
+        else:
+            v_trimmed, r_trimmed = run(trimmed_deck, "trimmed", workdir)
+            runs = 2
     except (BenchError, trim.TrimError, OSError) as err:
         print(f"trim bench: error: {err}", file=sys.stderr)
         return 1
@@ -197,6 +209,7 @@ def main() -> int:
     print(f"vout_mean = {v_trimmed:.6g}")
     print(f"error_pct = {error_pct(v_trimmed):.4g}")
     print(f"retries = {r_untrimmed + r_trimmed}")
+    print(f"runs = {runs}")
     return 0
 
 

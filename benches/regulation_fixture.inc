@@ -1,0 +1,18 @@
+* The regulation bench's circuit after the macro and its sources
+* (benches/macro_sources.inc), included by benches/regulation.sp and
+* benches/trim_run.sp: trim code 8, the tile's 200 pF decap and 50 uA load,
+* the nodes precharged near regulation.
+* reltol 1e-4: at the default 1e-3 the operating point with the precharge
+* held failed at ss_cold (design notes, note 17)
+.option reltol=1e-4
+.include benches/precharge.inc
+VRF vref_s 0 0.6
+* EN rises after two clock cycles, so the controller captures the trim code
+VEN en_s 0 pwl(0 0 100n 0 101n {vdd})
+VT0 t0_s 0 0
+VT1 t1_s 0 0
+VT2 t2_s 0 0
+VT3 t3_s 0 {vdd}
+* The tile: its 200 pF decap and the 50 uA that its switches' gates draw
+CL vout 0 200p
+IL vout 0 50u

@@ -1,0 +1,49 @@
+startup_cut: the first 4 us of start-up, for its stress, VOUT discharged
+* The start-up bench's circuit (benches/startup_fixture.inc: every node at
+* 0 V, the boost rail too, EN rising at 100 ns, 50 uA into 200 pF, code 8),
+* run for the first 4 us only: the device stress of start-up peaks while the
+* stage nodes are charged and VOUT is still low (design review DR3, DR14),
+* within about the first 2 us, and the whole start-up to settling is run at
+* ss_cold alone, the corner of the row startup (architecture, section
+* Simulation cost; design review DR18). Prints the worst hv and lv device
+* voltages over the run (V), t_hv_vmax (us, when the hv figure peaked) and
+* hv_peak_lead (us, from that peak to the run's end: the peak is shown only
+* when it lies well before the end, and a peak at the end fails the row
+* startup_cut_peak_lead), S5's largest |Vgs| and its gate-boost PMOS's oxide
+* voltage (DR14), the boost rail's least value once boosting, and, for
+* design review DR15 (a discharged boost rail must not stall the macro),
+* vb_end (V, the boost rail's mean over the last 0.5 us) and vout_end (V,
+* VOUT's mean over the last 0.5 us: the pump has carried the output most of
+* the way to regulation).
+.include benches/macro_sources.inc
+.include benches/startup_fixture.inc
+* time step up to 0.5 ns and a 0.1 ns print step, as the start-up bench
+.tran 0.1n 4.1u 0 0.5n uic
+.control
+save v(vout) v(vdd) v(tsec) v(xdut.skip) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
++ v(xdut.xpc.g1) v(xdut.xpc.g2) v(xdut.xpc.g3) v(xdut.xpc.g4) v(xdut.xpc.g5)
++ v(xdut.xpc.w1) v(xdut.xpc.w2) v(xdut.xpc.w3) v(xdut.xpc.w4) v(xdut.xpc.w5)
++ v(xdut.bl1) v(xdut.bl2) v(xdut.xcg.rd1) v(xdut.xcg.rd2) v(xdut.xbst.cka) v(xdut.xbst.ckb)
++ v(xdut.xbst.ckx) v(xdut.xbst.bl1b) v(xdut.xbst.bl2b) v(xdut.xbst.enb) v(xdut.xbst.vb)
++ v(xdut.phi1) v(xdut.phi2) v(xdut.bst1) v(xdut.bst2) v(xdut.fb) v(vref)
++ v(xdut.xdv.tap0) v(xdut.xdv.tap1) v(xdut.xdv.tap2) v(xdut.xdv.tap3) v(xdut.xdv.tap4)
++ v(xdut.xdv.tap5) v(xdut.xdv.tap6) v(xdut.xdv.tap7) v(xdut.xdv.tap8) v(xdut.xdv.tap9)
++ v(xdut.xdv.tap10) v(xdut.xdv.tap11) v(xdut.xdv.tap12) v(xdut.xdv.tap13) v(xdut.xdv.tap14)
++ v(xdut.xdv.tap15) v(xdut.xdv.m0_0) v(xdut.xdv.m0_1) v(xdut.xdv.m0_2) v(xdut.xdv.m0_3)
++ v(xdut.xdv.m0_4) v(xdut.xdv.m0_5) v(xdut.xdv.m0_6) v(xdut.xdv.m0_7) v(xdut.xdv.m1_0)
++ v(xdut.xdv.m1_1) v(xdut.xdv.m1_2) v(xdut.xdv.m1_3) v(xdut.xdv.m2_0) v(xdut.xdv.m2_1)
+run
+let t_end = time[length(time)-1]
+let cycles = t_end/50e-9
+.include benches/profile.inc
+let tm0 = 100e-9
+let tm1 = t_end
+.include benches/stress.inc
+.include benches/lv_stress.inc
+.include benches/startup_measures.inc
+.include benches/peak_time.inc
+let t_last = t_end - 0.5e-6
+meas tran vb_end avg v(xdut.xbst.vb) from=$&t_last to=$&t_end
+meas tran vout_end avg v(vout) from=$&t_last to=$&t_end
+.endc
+.end

@@ -1,0 +1,37 @@
+trim run: the regulation bench's circuit, stopped on a count of resume edges
+* The trim bench's run (tools/trim_bench.py, which sets the trim code in
+* place of the VT lines and puts the point's header in front): the circuit of
+* the regulation bench (benches/regulation_fixture.inc), precharged near
+* regulation, run until the fifth resume edge after 0.525 us of settling, so
+* the window of benches/limit_cycle.inc spans four whole limit cycles (at
+* least 24 clock cycles), the lever of the architecture, section Simulation
+* cost. The trim bench reads only vout_mean; against the 60-cycle regulation
+* run the mean over four limit cycles moved by 0.21 mV at tt (design notes,
+* note 31). Prints regulating (1 when the fifth resume edge came within the
+* run's 80 clock cycles, else 0) and, only then, vout_mean (V), ripple_pp (V),
+* idd (mA) and efficiency (%) over that window.
+.include benches/macro_sources.inc
+.include benches/regulation_fixture.inc
+* the time as a voltage, for the run's stop conditions (count_run.inc)
+VTM tsec 0 pwl(0 0 1 1)
+* at most 80 clock cycles; time step up to 0.5 ns, as the regulation bench
+.tran 0.5n 4.025u 0 0.5n
+.control
+save v(vout) v(vdd) i(vdd) v(tsec) v(xdut.skip)
+let t_from = 0.525e-6
+let n_edges = 5
+let t_max = 4.025e-6
+.include benches/count_run.inc
+let cycles = t_end/50e-9
+.include benches/profile.inc
+let regulating = n_seen eq n_edges
+print regulating
+if regulating
+  let cdecap = 200e-12
+  let iload = 50e-6
+.include benches/limit_cycle.inc
+else
+  echo "error: fewer than five resume edges after 0.525 us in 80 clock cycles"
+end
+.endc
+.end
