@@ -2,11 +2,19 @@
 #   make          synthesise the controller and write its SPICE subcircuit;
 #                 draw the pump core (build/gds/pump_core.gds)
 #   make sim      the regulation bench at tt, through signoff, with its figures
+#   make rules    the own LU.b and wide-metal spacing measures on the drawn core
+#   make crossings  each block's shortest bench at the three crossings (outside CI)
+#   make curves-check  the model's curves against the macro at tt (outside CI)
+#   make plots RUN=DIR NAME=TEXT  the datasheet's plots from a sign-off run folder
+#   make flow     the controller through the stock OpenROAD flow
 #   make test     the Python tests, the own rule measures on the drawn core,
 #                 then signoff run on each configuration
 #   make pytest   the Python tests alone
 #   make clean    remove build/
-# Needs PDK_ROOT (the kit is $(PDK_ROOT)/ihp-sg13g2), yosys and python3.
+# Needs PDK_ROOT (the kit is $(PDK_ROOT)/ihp-sg13g2), yosys, klayout, ngspice,
+# signoff and python3; make flow needs FLOW_HOME (OpenROAD-flow-scripts).
+# Every target that simulates the macro builds what it reads first: the
+# controller's subcircuit and the drawn core (its layout is extracted).
 
 PYTHON  ?= python3
 YOSYS   ?= yosys
@@ -19,12 +27,17 @@ CTRL_SP    = $(CTRL_DIR)/gaterail_ctrl.sp
 # The subcircuit's port order (supplies VDD VSS follow).
 CTRL_PORTS = clk en skip trim0 trim1 trim2 trim3 clkg t0 t1 t2 t3 boosten ready
 
-.PHONY: all ctrl sim test pytest signoff clean check-pdk rules crossings flow
+.PHONY: all ctrl gds sim test pytest signoff clean check-pdk rules crossings flow \
+        curves-check plots plots-env plots-args
 .DELETE_ON_ERROR:
 
-all: ctrl build/gds/pump_core.gds
+GDS = build/gds/pump_core.gds
+
+all: ctrl gds
 
 ctrl: $(CTRL_SP)
+
+gds: $(GDS)
 
 check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
@@ -63,7 +76,7 @@ RUN_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 flow: check-pdk
 	bash flow/run_ctrl.sh
 
-sim: ctrl
+sim: ctrl gds
 	$(SIGNOFF) sim signoff/gaterail.toml regulation --corner tt
 
 pytest:
@@ -84,5 +97,49 @@ clean:
 # each block's shortest bench once at each, outside CI; figures and misses
 # are recorded in doc/crossings.md.
 CROSSING_BENCHES = clkgen boost pump comparator divider
-crossings: ctrl
-	$(PYTHON) tools/crossings.py -o doc/crossings.md $(CROSSING_BENCHES)
+crossings: ctrl gds
+	$(PYTHON) tools/crossings.py -j 3 -o doc/crossings.md $(CROSSING_BENCHES)
+
+# The model's curves against load and supply held against the whole macro at
+# tt, outside CI: the model bench at tt (the fit), then the regulation bench at
+# 20 and 80 uA and at 1.08 V (signoff/curves/gaterail.toml), CURVES_JOBS at a
+# time (at most 3), run folders in build/curves; the figures go to
+# doc/curves_check.md. Some 10 minutes a macro run.
+CURVES_JOBS ?= 3
+curves-check: ctrl gds
+	$(PYTHON) tools/curves_check.py -j $(CURVES_JOBS) --build build/curves -o doc/curves_check.md
+
+# The datasheet's plots (doc/img: startup, regulation and the model's curves),
+# redrawn from a sign-off run folder, outside CI:
+#   make plots RUN=build/signoff/gaterail NAME="CI <commit>"
+# reads RUN/spec/startup/tt, RUN/spec/regulation/tt (their decks' wrdata files)
+# and RUN/spec/model/CORNER/model_params.json for each of MODEL_CORNERS; each
+# folder may be named alone (STARTUP=DIR REGULATION=DIR MODEL=DIR, MODEL
+# holding one folder a corner), e.g. for `signoff sim` runs. NAME goes into
+# every title. The plotting tools need matplotlib, installed from PyPI into a
+# virtual environment under build/ (PLOTS_VENV) on first use.
+PLOTS_OUT     ?= doc/img
+MODEL_CORNERS ?= tt ss_cold ff_hot
+STARTUP       ?= $(RUN)/spec/startup/tt
+REGULATION    ?= $(RUN)/spec/regulation/tt
+MODEL         ?= $(RUN)/spec/model
+MATPLOTLIB    ?= matplotlib==3.11.2
+PLOTS_VENV    ?= build/plots-venv
+PLOTS_PY       = $(PLOTS_VENV)/bin/python
+
+plots-env: $(PLOTS_VENV)/.done
+$(PLOTS_VENV)/.done:
+	@$(PYTHON) -m venv $(PLOTS_VENV) || { echo "make plots: cannot make a Python virtual environment at $(PLOTS_VENV) (python3 -m venv) for matplotlib; install matplotlib yourself and run tools/datasheet_plots.py and tools/model_curves.py" >&2; exit 1; }
+	@$(PLOTS_PY) -m pip install --quiet --disable-pip-version-check '$(MATPLOTLIB)' || { echo "make plots: cannot install $(MATPLOTLIB) from PyPI into $(PLOTS_VENV); the plots need matplotlib" >&2; exit 1; }
+	@touch $@
+
+plots-args:
+	@test -n "$(NAME)" || { echo 'make plots: give NAME="the run" (e.g. NAME="CI <commit>") and RUN=FOLDER, a sign-off run folder such as build/signoff/gaterail' >&2; exit 1; }
+	@for d in $(STARTUP) $(REGULATION) $(addprefix $(MODEL)/,$(MODEL_CORNERS)); do \
+	    test -d "$$d" || { echo "make plots: no run folder $$d (give RUN=FOLDER, or STARTUP, REGULATION, MODEL and MODEL_CORNERS)" >&2; exit 1; }; done
+
+plots: plots-args plots-env
+	$(PLOTS_PY) tools/datasheet_plots.py --startup $(STARTUP) --regulation $(REGULATION) \
+	    --run "$(NAME)" --out-dir $(PLOTS_OUT)
+	$(PLOTS_PY) tools/model_curves.py --run "$(NAME)" --out-dir $(PLOTS_OUT) \
+	    $(foreach c,$(MODEL_CORNERS),$(c)=$(MODEL)/$(c))

@@ -23,8 +23,10 @@ VT1 t1_s 0 0
 VT2 t2_s 0 0
 VT3 t3_s 0 {vdd}
 * The tile: its 200 pF decap and the 50 uA that its switches' gates draw
+* (iload: a corner's params may set another load, outside CI)
+.param iload=50u
 CL vout 0 200p
-IL vout 0 50u
+IL vout 0 {iload}
 * 60 clock cycles: the limit cycles last several clock cycles, and 40 left
 * only 17 cycles between the first and the last resume edge after 0.525 us
 * (34 cycles in this run, regulation tt); time step up to 0.5 ns
@@ -65,7 +67,7 @@ print regulating
 if regulating
   let t_from = tm0
   let cdecap = 200e-12
-  let iload = 50e-6
+  let iload = @il[dc]
 .include benches/limit_cycle.inc
 else
   echo "not in regulation: no cycle skipped in the last 10 of the run"
