@@ -229,7 +229,11 @@ def last_limit_cycles(t: list[float], skip: list[float], vdd: float,
 # ------------------------------------------------------------------- plots
 
 def _pyplot():
-    import matplotlib
+    try:
+        import matplotlib
+    except ImportError:
+        raise DatasheetError("the plots need matplotlib, which is not installed "
+                             "(`make plots` installs it under build/)") from None
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     plt.rcParams.update({"font.size": 8})

@@ -112,7 +112,11 @@ def _finish(plt, fig, axes, title: str, fontsize: int, path: Path) -> None:
 
 def plot_all(fits: dict[str, gm.Params], run: str, out: Path) -> None:
     """Draw the three PNGs into out."""
-    import matplotlib
+    try:
+        import matplotlib
+    except ImportError:
+        raise CurveError("the curves need matplotlib, which is not installed "
+                         "(`make plots` installs it under build/)") from None
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
