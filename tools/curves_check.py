@@ -7,7 +7,8 @@ few points at tt:
 
 1. the model bench at tt (`signoff sim signoff/curves/gaterail.toml model
    --corner tt`): the fit (model_params.json in its run folder) and its own
-   macro run at 50 uA, 1.2 V;
+   macro run at 50 uA, 1.2 V (its efficiency_macro and idd_macro, and the
+   vout_mean of its macro.log);
 2. the regulation bench at the corners of signoff/curves/gaterail.toml
    (typical at 20 uA and 80 uA, and at 1.08 V with 50 uA), up to three at a
    time, one run folder a run;
@@ -188,9 +189,13 @@ def collect(build: Path) -> tuple[list[dict], dict[str, float]]:
     p = load_fit(folder / "model_params.json")
     log = bench_log(folder)
     mb = log_figures(read_text(log), MODEL_BENCH_FIGURES, str(log))
+    # the bench's macro run: macro.log, or macro_trap.log after a time-step retry
+    macro_log = next((folder / n for n in ("macro_trap.log", "macro.log")
+                      if (folder / n).is_file()), folder / "macro.log")
+    vout = log_figures(read_text(macro_log), ("vout_mean",), str(macro_log))["vout_mean"]
     own = row(point_label(50e-6, p.vdd) + " (the model bench's macro run)", p,
               {"iload": 50e-6, "vdd": p.vdd, "efficiency": mb["efficiency_macro"],
-               "idd": mb["idd_macro"] * 1e-3, "vout_mean": float("nan")})
+               "idd": mb["idd_macro"] * 1e-3, "vout_mean": vout})
     eff_bench = mb["efficiency_model"]
     if abs(own["eff_model"] - eff_bench) > 1e-3 * max(abs(eff_bench), 1.0):
         raise CheckError(f"{log}: the bench's efficiency_model {eff_bench:g} is not the "
@@ -246,10 +251,9 @@ def report(rows: list[dict], run: str, trantimes: dict[str, float],
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for r in rows:
-        vm = "-" if r["vout_mean"] != r["vout_mean"] else f"{r['vout_mean']:.4f}"
         lines.append(f"| {r['point']} | {r['eff_model']:.2f} | {r['eff_macro']:.2f} | "
                      f"{r['eff_diff']:+.2f} | {r['idd_model']:.1f} | {r['idd_macro']:.1f} | "
-                     f"{r['idd_diff']:+.1f} | {r['idd_diff_pct']:+.1f} | {vm} |")
+                     f"{r['idd_diff']:+.1f} | {r['idd_diff_pct']:+.1f} | {r['vout_mean']:.4f} |")
     lines += ["", f"Transient analysis time of the regulation runs: {cost}."]
     return "\n".join(lines) + "\n"
 
