@@ -52,7 +52,7 @@ print regulating
 if regulating
   let t_from = tm0
   let cdecap = 200e-12
-  let iload = 50e-6
+  let iload = @il[dc]
 .include benches/limit_cycle.inc
 else
   echo "not in regulation: no cycle skipped in the last 10 of the run"

@@ -14,5 +14,7 @@ VT1 t1_s 0 0
 VT2 t2_s 0 0
 VT3 t3_s 0 {vdd}
 * The tile: its 200 pF decap and the 50 uA that its switches' gates draw
+* (iload: a corner's params may set another load, outside CI)
+.param iload=50u
 CL vout 0 200p
-IL vout 0 50u
+IL vout 0 {iload}

@@ -28,7 +28,7 @@ let regulating = n_seen eq n_edges
 print regulating
 if regulating
   let cdecap = 200e-12
-  let iload = 50e-6
+  let iload = @il[dc]
 .include benches/limit_cycle.inc
 else
   echo "error: fewer than five resume edges after 0.525 us in 80 clock cycles"
