@@ -10,6 +10,10 @@ boost: boost rail and BST drivers into pump_core's real BST load
 * Prints vb_min, vb_pre (V), t_bst1_rise, t_bst2_rise (ns, 10-90 % of VB),
 * v_trip1_rel, v_trip2_rel (BST/VB at SU's 50 % crossing), idd_ua (block's own
 * VDD current), hv_vmax and lv_vmax (V, whole run).
+* reltol 1e-4, as the macro decks: at the default 1e-3 the block benches' timing
+* figures stood up to 0.3 ns from their values at a tenth of the step
+* (design notes, note 32)
+.option reltol=1e-4
 .param per=50n
 VDDB vddb 0 {vdd}
 VDD vdd 0 {vdd}

@@ -37,6 +37,10 @@ clkgen bench: four-phase sequence at the pump's pins, skipped cycle, soft start,
 * Zero-volt sources in series with the four outputs measure the load current.
 
 * ---- supplies: clkgen alone on VDUT, so its current is measured apart
+* reltol 1e-4, as the macro decks: at the default 1e-3 the block benches' timing
+* figures stood up to 0.3 ns from their values at a tenth of the step
+* (design notes, note 32)
+.option reltol=1e-4
 VDUT vddc 0 {vdd}
 VDDL vddl 0 {vdd}
 VDDB vddb 0 {vdd}

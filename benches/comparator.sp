@@ -3,6 +3,10 @@ gaterail comparator bench: decision time, correctness, kickback, supply current,
 * buffered 20 MHz clock. Sample instants are taken 0.2 ns before the buffered
 * edge (25.5 ns + k x 50 ns), so input values there are the ones the decision sees,
 * including what the previous cycles left behind (kickback).
+* reltol 1e-4, as the macro decks: at the default 1e-3 the block benches' timing
+* figures stood up to 0.3 ns from their values at a tenth of the step
+* (design notes, note 32)
+.option reltol=1e-4
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * comparator supply alone (idd_ua); the clock buffer has its own

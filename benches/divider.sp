@@ -7,6 +7,10 @@ divider: tap ratios over the 16 codes, step response and current
 * 3.0 V, and step_err_pct: after a 50 mV step of VOUT at code 8 (at 201 ns),
 * FB's step 23 ns later (before the next clock edge) against its settled
 * step, in %: the feed-forward keeps FB a scaled copy of VOUT at the clock rate.
+* reltol 1e-4, as the macro decks: at the default 1e-3 the block benches' timing
+* figures stood up to 0.3 ns from their values at a tenth of the step
+* (design notes, note 32)
+.option reltol=1e-4
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 VDD vdd 0 {vdd}
 VO vo_s 0 pwl(0 3.0 200n 3.0 201n 3.05)

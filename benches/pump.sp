@@ -9,6 +9,10 @@ pump: pump core alone, open loop at 50 uA into 10 pF, bench clocks
 * cycles of 2 us. Prints vout_ol (V), each switch's |Vgs| averaged over its
 * conduction window (V, design review DR1), the worst hv device voltage (V)
 * and the core's efficiency from the phase sources and VDD (%).
+* reltol 1e-4, as the macro decks: at the default 1e-3 the block benches' timing
+* figures stood up to 0.3 ns from their values at a tenth of the step
+* (design notes, note 32)
+.option reltol=1e-4
 .param per=50n tr=0.9n vb={1.76*vdd}
 VDD vdd 0 {vdd}
 * CLKG rising at 0: BST1 up 0.5, PHI2 down 2.9, PHI1 up 5.9, BST2 down 8.3 ns;

@@ -7,7 +7,7 @@ trim run: the regulation bench's circuit, stopped on a count of resume edges
 * least 24 clock cycles), the lever of the architecture, section Simulation
 * cost. The trim bench reads only vout_mean; against the 60-cycle regulation
 * run the mean over four limit cycles moved by 0.21 mV at tt (design notes,
-* note 31). Prints regulating (1 when the fifth resume edge came within the
+* note 34). Prints regulating (1 when the fifth resume edge came within the
 * run's 80 clock cycles, else 0) and, only then, vout_mean (V), ripple_pp (V),
 * idd (mA) and efficiency (%) over that window.
 .include benches/macro_sources.inc
