@@ -14,6 +14,13 @@ process, then holds it:
    temperature.
 
 Prints vout_untrimmed (V), code, vout_mean (V) and error_pct (% of 3.0 V).
+
+The deck's controller is whichever view its fixture includes. With the
+event-driven view (build/ctrl/gaterail_ctrl_ev.sp) the Liberty corner of its
+delays comes from the process, SIGNOFF_PROCESS, not from the supply (its
+default), since the untrimmed run is at 1.2 V at every process: the view's
+one '.param ctrl_liberty' line is set (with_liberty_corner).
+
 Exits non-zero, with the reason on standard error, when a run fails or its
 output can't be read.
 
@@ -109,6 +116,31 @@ def make_deck(header: str, netlist: str, code: int) -> str:
                       f".include {netlist}"] + body) + "\n"
 
 
+# The kit's Liberty corner for each process (the event view's ctrl_liberty:
+# 1 slow 1.08 V 125 C, 2 typical 1.2 V 25 C, 3 fast 1.32 V -40 C). The kit has
+# no Liberty for the skewed processes.
+LIBERTY_OF_PROCESS = {"ss": 1, "tt": 2, "ff": 3}
+
+
+def with_liberty_corner(deck: str, process: str | None) -> str:
+    """The deck with the event view's Liberty corner set from the process, or
+    the deck as it is if it holds the transistor view (no '.param
+    ctrl_liberty' line). Raises BenchError on two such lines, or on a process
+    that is missing or has no Liberty corner."""
+    lines = deck.splitlines()
+    found = [i for i, l in enumerate(lines) if re.match(r"^\s*\.param\s+ctrl_liberty\s*=", l, re.I)]
+    if not found:
+        return deck
+    if len(found) > 1:
+        raise BenchError(f"the deck has {len(found)} '.param ctrl_liberty' lines; one expected")
+    if process not in LIBERTY_OF_PROCESS:
+        raise BenchError(
+            f"the event view needs SIGNOFF_PROCESS, one of {', '.join(LIBERTY_OF_PROCESS)}; "
+            f"got {process!r}")
+    lines[found[0]] = f".param ctrl_liberty = {LIBERTY_OF_PROCESS[process]}"
+    return "\n".join(lines) + "\n"
+
+
 def error_pct(vout: float, target: float = trim.V_TARGET) -> float:
     """Output error in % of the target rail."""
     return 100.0 * (vout - target) / target
@@ -185,10 +217,13 @@ def main() -> int:
         header = Path(header_path).read_text()
         Path(netlist).read_text()  # must exist and be readable
         workdir = Path(workdir)
-        v_untrimmed, r_untrimmed = run(
-            make_deck(at_trim_point(header), netlist, trim.MID_CODE), "untrimmed", workdir)
+        process = os.environ.get("SIGNOFF_PROCESS")
+        untrimmed = with_liberty_corner(
+            make_deck(at_trim_point(header), netlist, trim.MID_CODE), process)
+        v_untrimmed, r_untrimmed = run(untrimmed, "untrimmed", workdir)
         code = trim.trim_code(v_untrimmed)
-        v_trimmed, r_trimmed = run(make_deck(header, netlist, code), "trimmed", workdir)
+        trimmed = with_liberty_corner(make_deck(header, netlist, code), process)
+        v_trimmed, r_trimmed = run(trimmed, "trimmed", workdir)
     except (BenchError, trim.TrimError, OSError) as err:
         print(f"trim bench: error: {err}", file=sys.stderr)
         return 1
