@@ -188,6 +188,7 @@ def test_view_in_ngspice(tmp_path, vdd, d_be):
     bad = [l for l in out.splitlines()
            if re.search(r"\berror\b|warning|reversal|behind vtime", l, re.I)]
     assert not bad, bad
+    assert "Override trtol to 7 for xspice 'A' devices" in out
 
     def fig(name):
         m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", out, re.M)
