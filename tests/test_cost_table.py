@@ -217,3 +217,25 @@ def test_command_end_is_its_last_deck_if_later(tmp_path):
     os.utime(d / "command.log", (T0 + 25,) * 2)  # printed nothing after its decks
     runs = {r.label: r for r in ct.read_folder(folder)}
     assert runs["trim tt_vdd_1.08_temp_0"].end - T0 == pytest.approx(890.0)
+
+
+# ---- --by-corner: samples and points of a bench at one corner in one row
+@pytest.mark.parametrize("point, corner", [
+    ("tt", "tt"), ("tt_sample_3", "tt"), ("ss_cold_temp_0_vdd_1.32", "ss_cold"),
+    ("ff_hot_vdd_1.1", "ff_hot"), ("", "-")])
+def test_corner_of_a_run_folder(point, corner):
+    assert ct.corner_of(point) == corner
+
+
+def test_by_corner_sums_the_runs_of_a_corner(tmp_path):
+    # two trim points at tt (60 cycles, 100 s; 40 cycles, 300 s) and one at
+    # ss_cold: the tt row sums 100 cycles and 400 s, its points a cycle over
+    # the 100 cycles ((30000 + 10000) / 100 = 400), first start 5, last end 900
+    spec = tmp_path / "run" / "spec"
+    plain_run(spec, "trim", "tt_temp_0_vdd_1.08", 5, 300, block(120000, 30000, 100, 100.0, 500.0))
+    plain_run(spec, "trim", "tt_temp_100_vdd_1.32", 50, 900, block(200000, 10000, 100, 300.0, 250.0))
+    plain_run(spec, "trim", "ss_cold_temp_0_vdd_1.08", 0, 200, block(60000, 12000, 50, 50.0, 200.0))
+    text = ct.table(ct.read_folder(spec.parent), grouped=True)
+    assert row(text, "trim", "tt") == ["trim", "tt", "2", "2", "100.0", "400", "3200", "400.0", "5", "900"]
+    assert row(text, "trim", "ss_cold") == ["trim", "ss_cold", "1", "1", "60.0", "200", "1000", "50.0", "0", "200"]
+    assert "- Transient analysis summed: 450 s" in text
