@@ -10,9 +10,7 @@ trim run: the regulation bench's circuit, stopped on a count of resume edges
 * note 34). Prints regulating (1 when the fifth resume edge came within the
 * run's 80 clock cycles, else 0) and, only then, vout_mean (V), ripple_pp (V),
 * idd (mA) and efficiency (%) over that window.
-* the controller's event-driven view: the trim bench reads only vout_mean
-* (design notes, note 31)
-.include benches/macro_sources_ev.inc
+.include benches/macro_sources.inc
 .include benches/regulation_fixture.inc
 * the time as a voltage, for the run's stop conditions (count_run.inc)
 VTM tsec 0 pwl(0 0 1 1)
