@@ -467,3 +467,92 @@ name the run that made them; each says whether it is schematic or extracted.
   3.0003 V, ripple_pp 75.8 mV, efficiency 42.3 %, idd 0.333 mA, hv 2.10 V, lv 1.21 V;
   tt 3.0007 V, 71.5 mV, 38.2 %, 0.331 mA; ff_hot 3.0031 V, 63.6 mV, 33.5 %, 0.340 mA.
 
+
+## Simulation cost
+
+### 31. An event-driven view of the controller (DR17, DR21)
+- What: build/ctrl/gaterail_ctrl_ev.sp (`make`, from synth/gaterail_ctrl_ev.sp.in), with
+  the transistor view's ports in their order; a deck takes it by including
+  benches/macro_sources_ev.inc in place of benches/macro_sources.inc. The synthesised
+  netlist (build/ctrl/gaterail_ctrl_syn.v, the one the logic bench runs) runs in Icarus
+  through d_cosim behind rtl/gaterail_ctrl_cosim.sv, with one input and one output
+  vector; CLKG comes from the kit's sg13g2_lgcp_1 as transistors, fed by CLKB and by the
+  netlist's GATE net; T0..T3, BOOSTEN and READY come out of sg13g2_buf_1 cells. 44 of the
+  controller's 208 devices remain. Bridges at VDD / 2, and 0 and VDD; the removed cells'
+  input capacitance (typical Liberty) stays on CLK, EN, SKIP and TRIM. Delays: one rise
+  and one fall per output from the kit's Liberty (dfrbpq_1 CLK->Q and RESET_B->Q,
+  nor2b_1 A->Y, dlhq_1 D->Q, at 0.0966 ns input transition and the output's load), one
+  compiled model per Liberty corner; the corner follows the supply param vdd (1.08 V slow,
+  1.2 V typical, 1.32 V fast) unless a command bench sets ctrl_liberty (the trim bench
+  does, from SIGNOFF_PROCESS). An X or Z output leaves as GATE, BOOSTEN, READY low and each
+  T bit the inverse of its TRIM bit; the flip-flops clear from t = 0 while EN is low.
+  tests/test_ctrl_ev.py holds both (Icarus at the three corners; ngspice at 1.08, 1.2 and
+  1.32 V). The logic bench and reset test on the same netlist
+  (`signoff sim signoff/gaterail.toml logic`, tree of b84ab6a): failures = 0,
+  unknown_outputs = 0.
+- Seen, first builds (this round): (1) with d_cosim's least output delay, 1 ps, a
+  controller-only deck printed "Error: time reversal" from the Icarus shim twice in 800 ns:
+  an output needs the time step cut back to a third of that delay after it, and ngspice's
+  next step landed 1.3 ps before the output. Fix: d_cosim delay 30 ps, taken off the
+  Liberty figures in the Icarus model together with half the bridge's edge (the fast
+  corner's GATE fall, 34 ps, arrives 6.5 ps late); no such message in any run since.
+  (2) With any XSPICE device ngspice lowers trtol from 7 to 1 for the whole circuit
+  ("Reducing trtol to 1 for xspice 'A' devices"): headroom at ss_cold, nominal sample, with
+  a first build of the view (its delays not yet final), ran
+  1354 accepted and 588 rejected time points and 6479 Newton iterations a cycle, 607 s,
+  against the transistor view's 706, 307, 3831 and 510 s, and so was slower. Fix: the view
+  sets xtrtol = 7 (the benches' trtol), in a .control block of its own.
+- Compared (this round; `signoff sim signoff/gaterail.toml BENCH --corner C --samples 0`,
+  each view in its own copy of the tree of b84ab6a, the event runs with
+  benches/macro_sources.inc including build/ctrl/gaterail_ctrl_ev.sp, nothing else
+  changed; the trim point with `--at vdd=1.08 --at temp=0`):
+
+| bench, corner | figure | transistor view | event view | difference |
+|---|---|---|---|---|
+| startup, ss_cold | t_settle | 6.9168 us | 6.9168 us | 0 |
+| | hv_vmax / lv_vmax | 2.4211 / 1.2141 V | 2.4210 / 1.2157 V | -0.1 / +1.6 mV |
+| | overshoot | 32.775 mV | 32.777 mV | +0.002 mV |
+| | vb_min_boosting | 1.9460 V | 1.9460 V | 0 |
+| startup, ff_hot | t_settle | 5.2576 us | 5.2576 us | 0 |
+| | hv_vmax / lv_vmax | 3.2490 / 1.4180 V | 3.2490 / 1.4179 V | 0 / -0.1 mV |
+| | overshoot | 33.986 mV | 33.987 mV | +0.001 mV |
+| | vb_min_boosting | 2.3528 V | 2.3529 V | +0.1 mV |
+| headroom, ss_cold | vout_margin | 0.86674 V | 0.86521 V | -1.5 mV |
+| | vgs_s1..s5 | 1.7586, 1.5937, 1.5991, 1.5984, 1.7311 V | 1.7581, 1.5937, 1.5983, 1.5984, 1.7306 V | -0.8 mV at most |
+| | hv_vmax | 2.0742 V | 2.0742 V | 0 |
+| regulation, tt | vout_mean | 2.999984 V | 2.999990 V | +0.006 mV |
+| | ripple_pp | 63.497 mV | 63.496 mV | -0.002 % |
+| | idd / efficiency | 0.32873 mA / 38.062 % | 0.32772 mA / 38.182 % | -1.01 uA / +0.12 points |
+| | hv_vmax / lv_vmax | 2.33554 / 1.30450 V | 2.33551 / 1.30449 V | -0.03 / -0.01 mV |
+| trim, tt, 1.08 V, 0 C | vout_untrimmed, code | 2.999984 V, 8 | 2.999990 V, 8 | +0.006 mV |
+| | vout_mean (trapezoidal) | 2.994758 V | 2.994766 V | +0.008 mV |
+
+  Every difference is inside the levers' tolerances (architecture, section Simulation
+  cost) except the headroom's vout_margin, which no tolerance names: -1.5 mV there, where
+  VOUT still rises 0.095 V/us in the window (note 30), is as much as that ramp moves in
+  16 ns (its cause was not looked for). Regulation's idd and efficiency differ by the controller's own supply current,
+  which the event view leaves out: 1.0 uA of 0.329 mA (0.31 %), 0.12 points. The trim
+  bench's trimmed run stopped on "timestep too small" at 0.63 us (node vref) with gear in
+  the transistor view and ran with trapezoidal integration (retries = 1, vout_mean 2.99476
+  V); with the event view it ran with gear (2.994824 V, retries = 0), and the row above
+  compares the same deck with trapezoidal integration in both views (the event view's run
+  by hand, `ngspice -b trimmed_trap.sp` in the bench's folder).
+- Cost, from each run's rusage (benches/profile.inc); time points a cycle accepted plus
+  rejected, transient seconds as ngspice counts them:
+
+| run | cycles | time points a cycle | Newton iterations a cycle | transistor view | event view | speed-up |
+|---|---|---|---|---|---|---|
+| startup, ss_cold | 206.6 | 973 / 972 | 3667 / 3667 | 2347 s, 11.4 s a cycle | 1297 s, 6.3 s a cycle | 1.81 |
+| startup, ff_hot | 170.6 | 891 / 890 | 3247 / 3245 | 1816 s, 10.6 s a cycle | 930 s, 5.4 s a cycle | 1.95 |
+| headroom, ss_cold | 40 | 1014 / 1021 | 3831 / 3865 | 510 s, 12.7 s a cycle | 282 s, 7.0 s a cycle | 1.81 |
+| regulation, tt (both at once) | 60 | 661 / 666 | 2414 / 2431 | 425 s, 7.1 s a cycle | 274 s, 4.6 s a cycle | 1.55 |
+| trim, untrimmed run | 60 | 661 / 666 | 2414 / 2431 | 383 s | 261 s | 1.47 |
+
+  The views take the same time points and iterations (within 1 %); each iteration costs
+  about 35 to 50 % less. The machine was shared (load 1 to 15 on 8 cores over the
+  afternoon), and only the two regulation runs ran side by side: 1.55 is the figure to
+  budget with; the startup and headroom runs of the two views ran at different times and
+  under different loads.
+- Not run: startup at tt, regulation at ss_cold and ff_hot, headroom's 16 mismatch samples,
+  the other trim points, and the tenth-step reference that the architecture asks a lever
+  to be held against; the figures above compare the two views at the benches' own step.
