@@ -556,3 +556,101 @@ name the run that made them; each says whether it is schematic or extracted.
 - Not run: startup at tt, regulation at ss_cold and ff_hot, headroom's 16 mismatch samples,
   the other trim points, and the tenth-step reference that the architecture asks a lever
   to be held against; the figures above compare the two views at the benches' own step.
+- Seen after, with trapezoidal integration (note 32; `signoff sim` on the tree of 1c16e25
+  with the start-up, cut start-up and trim decks on the event view, this round): the
+  headroom bench at ss_cold (a copy of the deck on the event view) and the startup bench at
+  ss_cold printed "XSPICE time is behind vtime" and "Error: time reversal (1.76293e-07 ->
+  1.762720597e-07) in Icarus Shim VPI!" at 176 ns, the clock edge at which the
+  synchroniser releases BOOSTEN and the boost starts: ngspice took back a step of 2 fs to
+  21 ps after Icarus had gone ahead, which d_cosim cannot undo, though the model is marked
+  irreversible. The runs went on, but an ngspice error voids a run. The cut start-up at tt
+  and ff_hot and two trim points ran clean (2 of 7 runs failed).
+- Not taken in the sign-off this round: every bench keeps the transistor view, and the
+  view stays in the tree (`make` builds it, tests/test_ctrl_ev.py runs it) for a build of
+  d_cosim or a step control that does not go back past the co-simulation. With gear it ran
+  clean in the runs above, but gear at ss_cold reads 2.1 mV and 3.7 % of ripple from the
+  reference (note 32), outside the levers' tolerances.
+
+### 32. Gear at the default tolerance read the block benches' timing off by up to 0.3 ns
+- Seen, checking trapezoidal integration (the lever of the architecture, section Simulation
+  cost) against runs at a tenth of the step with reltol = 1e-4 and gear (the reference),
+  `signoff sim` of copies of the configuration and decks, tree of 2a5257e, this round:
+  - Regulation bench (60 cycles, step cap 0.5 ns, reltol 1e-4, extracted core), trap
+    against the reference:
+
+    | corner | vout_mean (V) | ripple_pp (mV) | efficiency (%) | idd (mA) | hv / lv stress (V) | Newton iterations a cycle |
+    |---|---|---|---|---|---|---|
+    | tt | 2.999956 / 2.999933 | 63.477 / 63.457 | 37.952 / 37.973 | 0.32968 / 0.32948 | 2.3353 / 2.3354, 1.3048 / 1.3045 | 1909 / 3814 |
+    | ss_cold | 2.999806 / 2.999602 | 66.654 / 66.583 | 42.165 / 42.176 | 0.32651 / 0.32630 | 2.1046 / 2.1047, 1.2087 / 1.2119 | 2123 / 4090 |
+    | ff_hot | 3.003803 / 3.003775 | 72.172 / 72.166 | 33.258 / 33.267 | 0.33885 / 0.33873 | 2.5530 / 2.5531, 1.3963 / 1.3958 | 1794 / 3651 |
+
+    Within the tolerances (vout_mean 1 mV, ripple 2 %, efficiency 0.3 points) at every
+    corner; gear at tt (the same run with gear: 2414 iterations a cycle, 21 % more than trap)
+    read 2.999984 V, 63.497 mV, 38.062 %: also within them. At ss_cold, CI 520156e (gear)
+    read 2.9975 V and 64.1 mV, 2.1 mV and 3.7 % from the reference, as note 25 had found.
+  - Block benches (clkgen, boost, comparator, divider, pump), at their own step and the
+    default reltol of 1e-3: trap moved clkgen's spacings by up to 0.21 ns and its window by
+    0.15 ns from gear. The reference showed both off: clkgen_window at ss_cold 11.829 ns
+    against 12.148 ns (gear) and 12.082 ns (trap); clkgen_spacing at tt 2.370 ns against
+    2.338 (gear) and 2.130 (trap); comparator_decision at ff_hot 3.501 ns against 3.386
+    (gear); boost_rail within 2.3 mV, divider_step within 0.003 points, vout_ol within
+    3.5 mV.
+- Cause: the block benches ran at the default reltol, which lets the step grow through the
+  edges that the timing figures read; the same decks at reltol = 1e-4 with their own step
+  (clkgen also at a 0.5 ns cap) read, with gear or trap, within 0.04 ns of the reference.
+- Fix: reltol = 1e-4 in the five block decks, as in the macro decks, and trapezoidal
+  integration in both configurations. Trap at 1e-4 against the reference, every block row
+  at the three corners: clkgen_window within 0.04 ns (ss_cold 11.869 against 11.829 ns),
+  clkgen_spacing within 0.002 ns, comparator_decision within 0.007 ns, boost_rail within
+  0.5 mV, divider_step within 0.001 points, vout_ol within 0.7 mV. The comparator's
+  kickback reads 0.02 to 0.06 mV at a tenth of the step against 0.001 to 0.015 mV at its
+  own (the residual read at one instant); the limit is 1 mV.
+- Found by it, unmet: the conduction window at ss_cold is 11.87 ns (11.83 ns at a tenth
+  of the step), not 12.15 ns, against the plan's 12 ns (row clkgen_window, listed in
+  signoff/pending). The macro's own rows at ss_cold hold with it (the macro decks always ran
+  at 1e-4); what gives the window back is clkgen's margin, the planned next work on clkgen
+  (architecture, section More drawn blocks). The crossings (doc/crossings.md) were read at
+  the default tolerance and are not run again here.
+- Headroom bench at ss_cold, nominal sample, trap against the reference (0.05 ns cap):
+  vout_margin 0.86619 / 0.86567 V, |Vgs| of S1 to S5 1.7576 / 1.7583, 1.5936 / 1.5933,
+  1.5982 / 1.5993, 1.5983 / 1.5979, 1.7309 / 1.7319 V, hv 2.0739 / 2.0740 V, lv
+  1.2027 / 1.2027 V (within 1.1 mV); 2852 Newton iterations a cycle (open loop).
+- Not compared with a reference at a tenth of the step: the start-up runs (28 us at a tenth
+  of the step is about 75 minutes a corner); they are compared with gear (note 33).
+
+### 33. Start-up at tt and ff_hot ran 8.5 to 8.8 us to show a stress that peaks at 0.33 us
+- Seen: the startup bench at ff_hot with trap (`signoff sim` with a copy of the deck that
+  writes the hv figure's waveform, this round): hv_vmax 3.2491 V at 0.331 us after the start,
+  then lower in every later interval: 3.099 V (0.5 to 1 us), 2.897 (1 to 2 us), 2.742
+  (2 to 3 us), 2.687, 2.614, 2.554, 2.553 V (each further us to 8.5 us, regulation). At tt
+  (gear, this round): hv_vmax 2.982 V at 0.333 us. The run went to 8.53 us (170 cycles,
+  432,304 Newton iterations) for that figure and t_settle (5.258 us; CI 520156e, gear:
+  5.26 us, hv 3.25 V).
+- Fix (design review DR18): the whole start-up at ss_cold alone, the corner of the row
+  startup; at tt and ff_hot benches/startup_cut.sp, the same circuit (benches/
+  startup_fixture.inc) for the first 2.5 us, holds the stress rows (startup_cut_hv_stress),
+  prints when the peak came and fails a peak less than 1 us before its end
+  (startup_cut_peak_lead, benches/peak_time.inc with its known-answer tests), and shows
+  design review DR15 (a discharged boost rail does not stall the macro) by VB and VOUT at
+  its end (startup_cut_boost_rail, startup_cut_vout: 1.9 V and 1.0 V; at ff_hot VB
+  2.43 V and VOUT about 1.4 V there). Up to its end the cut run is the whole run: a 4 us
+  version at ff_hot read the whole run's hv_vmax, lv_vmax and S5 figures to the digit
+  (3.2491, 1.4185, 2.7857 V), 238,153 iterations.
+
+### 34. Trim runs of 60 cycles to read one mean
+- Seen: the trim bench ran the 60-cycle regulation deck twice a point and sample (40 of the
+  68 runs of CI 520156e), reading only vout_mean; at the five samples that kept code 8 the
+  trimmed run was the untrimmed run again.
+- Fix (design review DR17): benches/trim_run.sp, the regulation bench's circuit (benches/
+  regulation_fixture.inc) run until the fifth resume edge after 0.525 us
+  (benches/count_run.inc, with its known-answer tests), so its mean spans four whole limit
+  cycles; tools/trim_bench.py does not simulate a trimmed run whose deck is the untrimmed
+  run's (the trim point, code 8) and prints runs = 1 there. Against the 60-cycle regulation
+  run (trap, the waveforms of note 32's runs): the mean over four limit cycles differs by
+  -0.21 mV at tt (run stopped at 40.6 cycles), 0 at ss_cold (52.6 cycles: the 60-cycle run
+  has only those five edges) and +0.98 mV at ff_hot (38.6 cycles), where the limit cycles
+  run 5 to 8 clock cycles with no repeat inside the run: within the 1 mV tolerance, with
+  little to spare at ff_hot. The trim point at ss_cold, 1.32 V, 0 C (`signoff sim ... trim
+  --corner ss_cold --at vdd=1.32 --at temp=0`, this round): untrimmed 3.0044 V in 43.6
+  cycles, trimmed 3.0156 V in 50.6 cycles (CI 520156e, gear, 60 cycles: 3.0036 and
+  3.0149 V).
