@@ -29,7 +29,7 @@ CTRL_SP    = $(CTRL_DIR)/gaterail_ctrl.sp
 CTRL_PORTS = clk en skip trim0 trim1 trim2 trim3 clkg t0 t1 t2 t3 boosten ready
 
 .PHONY: all ctrl ctrl-ev gds sim test pytest signoff clean check-pdk rules crossings flow \
-        curves-check plots plots-env plots-args
+        curves-check plots plots-env plots-args datasheet-runs
 .DELETE_ON_ERROR:
 
 GDS = build/gds/pump_core.gds
@@ -146,6 +146,17 @@ crossings: ctrl ctrl-ev gds
 CURVES_JOBS ?= 3
 curves-check: ctrl ctrl-ev gds
 	$(PYTHON) tools/curves_check.py -j $(CURVES_JOBS) --build build/curves -o doc/curves_check.md
+
+# The datasheet's own runs, outside CI: the startup and regulation benches at
+# tt with their waveforms written (signoff/datasheet/gaterail.toml, corner
+# tt_waves; sign-off runs write none), in build/datasheet, some 30 minutes;
+# then, for the plots:
+#   make plots STARTUP=build/datasheet/spec/startup/tt_waves \
+#       REGULATION=build/datasheet/spec/regulation/tt_waves MODEL=... NAME=...
+DATASHEET_RUNS ?= build/datasheet
+datasheet-runs: ctrl ctrl-ev gds
+	$(SIGNOFF) sim signoff/datasheet/gaterail.toml startup regulation --corner tt_waves \
+	    -j 2 --out $(DATASHEET_RUNS)
 
 # The datasheet's plots (doc/img: startup, regulation and the model's curves),
 # redrawn from a sign-off run folder, outside CI:

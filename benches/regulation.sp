@@ -59,7 +59,9 @@ else
 end
 .include benches/stress.inc
 .include benches/lv_stress.inc
-* VOUT, SKIP and the supply current for the datasheet's plots
-wrdata datasheet_regulation.txt v(vout) v(xdut.skip) i(vdd)
+* VOUT, SKIP and the supply current for the datasheet's plots, in its own runs
+if @vwv[dc] > 0.5
+  wrdata datasheet_regulation.txt v(vout) v(xdut.skip) i(vdd)
+end
 .endc
 .end

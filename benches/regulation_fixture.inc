@@ -18,3 +18,9 @@ VT3 t3_s 0 {vdd}
 .param iload=50u
 CL vout 0 200p
 IL vout 0 {iload}
+* waves = 1 only in the datasheet's own runs (signoff/datasheet/gaterail.toml):
+* the deck then writes the waveforms of the datasheet's plots; sign-off runs
+* write none (architecture, section Simulation cost). VWV carries the flag to
+* the .control section and touches no other node.
+.param waves=0
+VWV waves 0 {waves}

@@ -48,7 +48,10 @@ let tm1 = t_end
 .include benches/stress.inc
 .include benches/lv_stress.inc
 .include benches/startup_measures.inc
-* VOUT and SKIP (READY is set from SKIP) for the datasheet's plots
-wrdata datasheet_startup.txt v(vout) v(xdut.skip)
+* VOUT and SKIP (READY is set from SKIP) for the datasheet's plots, in its
+* own runs
+if @vwv[dc] > 0.5
+  wrdata datasheet_startup.txt v(vout) v(xdut.skip)
+end
 .endc
 .end

@@ -15,3 +15,9 @@ CL vout 0 200p
 IL vout 0 50u
 * the time as a voltage, for the run's stop conditions (settle_run.inc)
 VTM tsec 0 pwl(0 0 1 1)
+* waves = 1 only in the datasheet's own runs (signoff/datasheet/gaterail.toml):
+* the deck then writes the waveforms of the datasheet's plots; sign-off runs
+* write none (architecture, section Simulation cost). VWV carries the flag to
+* the .control section and touches no other node.
+.param waves=0
+VWV waves 0 {waves}
