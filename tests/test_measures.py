@@ -322,11 +322,43 @@ def test_run_fails_on_other_errors_and_a_second_failure(monkeypatch, tmp_path, o
 
 
 def test_main_fails_when_a_run_fails(monkeypatch, tmp_path, capsys):
+    # the count run fails, and so does its fallback, the 60-cycle run
     trim_env(monkeypatch, tmp_path)
-    stub, _ = fake_run_once(["Error: no such vector"])
+    stub, calls = fake_run_once(["Error: no such vector", "Error: no such vector"])
     monkeypatch.setattr(trim_bench, "run_once", stub)
     assert trim_bench.main() == 1
-    assert "untrimmed" in capsys.readouterr().err
+    assert calls == ["untrimmed", "untrimmed_full"]
+    assert "untrimmed_full" in capsys.readouterr().err
+
+
+def test_a_count_run_that_fails_falls_back_to_the_full_run(monkeypatch, tmp_path, capsys):
+    # the untrimmed count run breaks (its count lost after a resume); the
+    # 60-cycle run gives 2.96 V (code 9); the trimmed count run gives 3.001 V
+    trim_env(monkeypatch, tmp_path)
+    stub, calls = fake_run_once(["error: fewer than five resume edges", 2.96, 3.001])
+    monkeypatch.setattr(trim_bench, "run_once", stub)
+    assert trim_bench.main() == 0
+    out = capsys.readouterr().out
+    assert calls == ["untrimmed", "untrimmed_full", "trimmed"]
+    assert figure(out, "vout_untrimmed") == pytest.approx(2.96)
+    assert figure(out, "code") == 9
+    assert figure(out, "vout_mean") == pytest.approx(3.001)
+    assert figure(out, "fallbacks") == 1 and figure(out, "retries") == 1
+
+
+def test_the_fallback_runs_the_regulation_deck(monkeypatch, tmp_path):
+    trim_env(monkeypatch, tmp_path)
+    decks = {}
+
+    def one(deck, name, workdir):
+        decks[name] = deck
+        if name == "untrimmed":
+            raise trim_bench.BenchError("untrimmed: ngspice failed: timestep too small")
+        return 3.0, 0
+    monkeypatch.setattr(trim_bench, "run", one)
+    assert trim_bench.main() == 0
+    assert "count_run" in decks["untrimmed"] and "count_run" not in decks["untrimmed_full"]
+    assert decks["untrimmed_full"].startswith("trim: regulation:")
 
 
 @pytest.mark.parametrize("retries, total", [((0, 0), 0), ((1, 0), 1), ((0, 1), 1), ((1, 1), 2)])

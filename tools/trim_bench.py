@@ -39,6 +39,15 @@ integration in place of gear (the same circuit and tolerance; its figures
 agree with gear's within 0.12 points of efficiency, note 25); the retry is
 said in the output as retries = N. Any other failure, or a second one, fails
 the bench.
+
+The trim deck ends on a count of resume edges, by ngspice's `stop when` and
+`resume`. In CI 1140dd0 four of 32 such runs broke there: after a resume
+ngspice stopped on its time step (nodes vref, xdut.bst1) and started the
+analysis again, so the count was lost (design notes, note 35). A count run
+that fails in any way is therefore run once more as the 60-cycle regulation
+deck (benches/regulation.sp, the lever's own reference, which has no stop),
+as NAME_full; this is said as fallbacks = N (and counted in retries). A loop
+that does not regulate fails both.
 """
 
 from __future__ import annotations
@@ -54,6 +63,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 import trim  # noqa: E402  (the trim procedure, product code beside this file)
 
 DECK = ROOT / "benches" / "trim_run.sp"
+# the lever's reference and the fallback of a count run that fails
+FULL_DECK = ROOT / "benches" / "regulation.sp"
 TRIM_VDD = 1.2  # V, where the code is set
 TRIM_TEMP = 27  # C
 RUN_SECONDS = 1500  # a run that takes longer has hung
@@ -186,6 +197,18 @@ def run(deck: str, name: str, workdir: Path) -> tuple[float, int]:
     return retrying(run_once, deck, name, workdir)
 
 
+def run_counted(deck: str, full_deck: str, name: str, workdir: Path) -> tuple[float, int, int]:
+    """Run the count deck; if it fails in any way, the full deck as NAME_full.
+    Returns (vout_mean, retries, fallbacks)."""
+    try:
+        vout, retries = run(deck, name, workdir)
+        return vout, retries, 0
+    except BenchError:
+        pass
+    vout, retries = run(full_deck, name + "_full", workdir)
+    return vout, retries + 1, 1
+
+
 def run_once(deck: str, name: str, workdir: Path) -> float:
     """Run one deck with ngspice in workdir and return its vout_mean."""
     try:
@@ -225,16 +248,23 @@ def main() -> int:
         Path(netlist).read_text()  # must exist and be readable
         workdir = Path(workdir)
         process = os.environ.get("SIGNOFF_PROCESS")
+        at_point = at_trim_point(header)
         untrimmed_deck = with_liberty_corner(
-            make_deck(at_trim_point(header), netlist, trim.MID_CODE), process)
-        v_untrimmed, r_untrimmed = run(untrimmed_deck, "untrimmed", workdir)
+            make_deck(at_point, netlist, trim.MID_CODE), process)
+        v_untrimmed, r_untrimmed, f_untrimmed = run_counted(
+            untrimmed_deck,
+            with_liberty_corner(make_deck(at_point, netlist, trim.MID_CODE, FULL_DECK), process),
+            "untrimmed", workdir)
         code = trim.trim_code(v_untrimmed)
         trimmed_deck = with_liberty_corner(make_deck(header, netlist, code), process)
         if trimmed_deck == untrimmed_deck:
             # the same deck at the same point and code: that run is the trimmed run
-            v_trimmed, r_trimmed, runs = v_untrimmed, 0, 1
+            v_trimmed, r_trimmed, f_trimmed, runs = v_untrimmed, 0, 0, 1
         else:
-            v_trimmed, r_trimmed = run(trimmed_deck, "trimmed", workdir)
+            v_trimmed, r_trimmed, f_trimmed = run_counted(
+                trimmed_deck,
+                with_liberty_corner(make_deck(header, netlist, code, FULL_DECK), process),
+                "trimmed", workdir)
             runs = 2
     except (BenchError, trim.TrimError, OSError) as err:
         print(f"trim bench: error: {err}", file=sys.stderr)
@@ -245,6 +275,7 @@ def main() -> int:
     print(f"error_pct = {error_pct(v_trimmed):.4g}")
     print(f"retries = {r_untrimmed + r_trimmed}")
     print(f"runs = {runs}")
+    print(f"fallbacks = {f_untrimmed + f_trimmed}")
     return 0
 
 

@@ -654,3 +654,22 @@ name the run that made them; each says whether it is schematic or extracted.
   --corner ss_cold --at vdd=1.32 --at temp=0`, this round): untrimmed 3.0044 V in 43.6
   cycles, trimmed 3.0156 V in 50.6 cycles (CI 520156e, gear, 60 cycles: 3.0036 and
   3.0149 V).
+
+### 35. Trim runs lost their count at a resume
+- Seen: clean-clone CI run of 1140dd0 (SIGNOFF FAIL): four of the 32 trim runs that stop on
+  a count (note 34) gave no figure, the untrimmed runs of samples 1, 4 and 6 and the trimmed
+  run at tt, 1.32 V, 100 C: "fewer than five resume edges after 0.525 us in 80 clock
+  cycles". Their logs: after a `stop when` and `resume`, ngspice stopped on its time step
+  (6e-22 s; nodes vref, and xdut.bst1 at 0.525 us, where the run had just stopped) and
+  began the analysis again in a new plot, so the count's vectors were gone. The other 28
+  ran, as did the startup bench's three stops at ss_cold and every run with no stop.
+- Probable cause (not shown by a run of its own): ngspice interrupts the analysis for a
+  `stop when` from inside its Newton iteration ("Too many iterations without convergence",
+  "run simulation interrupted" at each stop), and a resume from there can restart the
+  step at VREF's pin, whose 2 pF cap_cmim carries the model's 55 mOhm in series (note 23),
+  with trapezoidal integration.
+- Fix: the trim bench runs a count run that fails in any way once more as the 60-cycle
+  regulation deck, the lever's own reference, which has no stop, and says so as
+  fallbacks = N (tests in tests/test_measures.py). A loop that does not regulate fails
+  both. The failures are deterministic (fixed seeds): the same four runs fall back in each
+  CI, at the cost of their broken part and a 60-cycle run each.
