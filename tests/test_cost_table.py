@@ -239,3 +239,51 @@ def test_by_corner_sums_the_runs_of_a_corner(tmp_path):
     assert row(text, "trim", "tt") == ["trim", "tt", "2", "2", "100.0", "400", "3200", "400.0", "5", "900"]
     assert row(text, "trim", "ss_cold") == ["trim", "ss_cold", "1", "1", "60.0", "200", "1000", "50.0", "0", "200"]
     assert "- Transient analysis summed: 450 s" in text
+
+
+# ---- a trim count run that failed and ran again as NAME_full
+def command_run(spec: Path, bench: str, point: str, decks: dict[str, tuple[float, float, str]]):
+    d = spec / bench / point
+    d.mkdir(parents=True)
+    (d / "command.log.cmd").write_text("python3 tools/trim_bench.py\n")
+    (d / "command.log").write_text("vout_mean = 3.0\n")
+    os.utime(d / "command.log.cmd", (T0,) * 2)
+    last = 0.0
+    for name, (start, end, log) in decks.items():
+        (d / f"{name}.sp").write_text("deck\n")
+        (d / f"{name}.log").write_text(log)
+        os.utime(d / f"{name}.sp", (T0 + start,) * 2)
+        os.utime(d / f"{name}.log", (T0 + end,) * 2)
+        last = max(last, end)
+    os.utime(d / "command.log", (T0 + last,) * 2)
+    return d
+
+
+def test_a_failed_deck_counts_its_seconds_not_its_cycles(tmp_path):
+    # trimmed broke (its rusage lines, no points_per_cycle) and ran again as
+    # trimmed_full: 100 + 60 + 300 s summed; cycles 40 + 60 from the two decks
+    # that ended, (16000 + 30000) / 100 = 460 points a cycle
+    broken = block(50000, 9000, 3000, 60.0, 300.0).split("points_per_cycle")[0]
+    spec = tmp_path / "spec"
+    command_run(spec, "trim", "tt_sample_6", {
+        "untrimmed": (0, 100, block(80000, 16000, 4000, 100.0, 400.0)),
+        "trimmed": (100, 160, broken),
+        "trimmed_full": (160, 460, block(120000, 30000, 9000, 300.0, 500.0))})
+    (r,) = ct.read_folder(tmp_path)
+    assert [d.failed for d in r.decks] == [False, True, False]
+    assert r.seconds == pytest.approx(460.0)
+    assert row(ct.table([r]), "trim", "tt_sample_6")[2:8] == ["3", "100.0", "460", "130", "2000", "460.0"]
+
+
+def test_a_failed_deck_is_read_only_beside_its_full_run(tmp_path):
+    # without trimmed_full the same broken log is a partial block: an error
+    broken = block(50000, 9000, 3000, 60.0, 300.0).split("points_per_cycle")[0]
+    command_run(tmp_path / "spec", "trim", "tt_sample_6", {"trimmed": (0, 60, broken)})
+    with pytest.raises(ct.CostError, match="cut short"):
+        ct.read_folder(tmp_path)
+
+
+def test_a_failed_deck_with_inconsistent_counts_fails():
+    with pytest.raises(ct.CostError, match="accepted plus rejected"):
+        ct.parse_failed_log(block(50000, 9000, 3000, 60.0, 300.0).replace(
+            "Transient timepoints = 12000", "Transient timepoints = 11000"))

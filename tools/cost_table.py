@@ -43,6 +43,11 @@ the time vector). A deck that stops on conditions (benches/settle_run.inc)
 prints t_end, and its cycles are t_end / 50 ns; both must agree. A deck with
 several transients prints one block after each, and its row sums them.
 
+A command bench's deck that failed and was run again as NAME_full (the trim
+bench's fallback, tools/trim_bench.py) counts with the transient seconds of
+its rusage lines and no cycles (parse_failed_log), so the sum holds what it
+cost and the per-cycle figures hold the decks that ran to their end.
+
 A log with no block is a run whose cost is unknown: the table says so, and
 the sums say how many such runs they leave out. A log whose block is garbled
 or partial, a run folder with no log or no .log.cmd file, or a command
@@ -102,11 +107,14 @@ class Block:
 
 @dataclass
 class Deck:
-    """One ngspice run: its cost blocks (none: cost unknown) and its times."""
+    """One ngspice run: its cost blocks (none: cost unknown) and its times.
+    failed: a command bench's deck that failed and was run again as NAME_full
+    (the trim bench's fallback); its transient seconds count, its cycles do not."""
     name: str
     blocks: list[Block]
     start: float
     end: float
+    failed: bool = False
 
 
 @dataclass
@@ -128,11 +136,13 @@ class Run:
 
     @property
     def blocks(self) -> list[Block]:
-        return [b for d in self.decks for b in d.blocks]
+        """The blocks of the decks that ran to their end (per-cycle figures)."""
+        return [b for d in self.decks if not d.failed for b in d.blocks]
 
     @property
     def seconds(self) -> float:
-        return sum(b.seconds for b in self.blocks)
+        """Transient seconds of every deck, failed ones included."""
+        return sum(b.seconds for d in self.decks for b in d.blocks)
 
     @property
     def queue_seconds(self) -> float:
@@ -185,6 +195,39 @@ def parse_log(text: str, where: str = "log") -> list[Block]:
     return blocks
 
 
+def parse_failed_log(text: str, where: str = "log") -> list[Block]:
+    """The cost of a deck that failed and was run again (a trim count run whose
+    count was lost): the last complete run of its five rusage lines (iterations
+    to transient time), consistent as in parse_log, with no cycles; [] if it has
+    none. Its points_per_cycle and t_end, which the failure leaves missing or
+    wrong, are not read."""
+    lines = text.splitlines()
+    labels = [lab for _, lab, _ in _BLOCK[:5]]
+    found = None
+    for i, line in enumerate(lines):
+        m = _KEY.match(line)
+        if m is None or m.group(1) != labels[0]:
+            continue
+        values, j = {}, i
+        for (key, label, kind) in _BLOCK[:5]:
+            while j < len(lines) and not lines[j].strip():
+                j += 1
+            m = _KEY.match(lines[j]) if j < len(lines) else None
+            if m is None or m.group(1) != label:
+                break
+            values[key] = _value(m.group(2), label, kind, f"{where}, line {j + 1}")
+            j += 1
+        if len(values) == 5:
+            found = values
+    if found is None:
+        return []
+    if found["accepted"] + found["rejected"] != found["timepoints"]:
+        raise CostError(f"{where}: accepted plus rejected time points are not the time points")
+    return [Block(iterations=found["iterations"], timepoints=found["timepoints"],
+                  accepted=found["accepted"], rejected=found["rejected"],
+                  seconds=found["seconds"], cycles=0.0)]
+
+
 def _block(v: dict[str, float], t_end: float | None, at: str) -> Block:
     if v["accepted"] + v["rejected"] != v["timepoints"]:
         raise CostError(f"{at}: accepted ({v['accepted']}) plus rejected ({v['rejected']}) "
@@ -227,12 +270,15 @@ def read_run(folder: Path, spec: Path) -> Run:
     if stem == "run":
         run.decks.append(Deck("run", parse_log(_read(log), str(log)), run.start, run.end))
         return run
+    stems = {sp.stem for sp in folder.glob("*.sp")}
     for sp in sorted(folder.glob("*.sp")):
         deck_log = sp.with_suffix(".log")
         if not deck_log.is_file():
             raise CostError(f"{sp}: no {deck_log.name}: the deck has not ended")
-        run.decks.append(Deck(sp.stem, parse_log(_read(deck_log), str(deck_log)),
-                              sp.stat().st_mtime, deck_log.stat().st_mtime))
+        failed = f"{sp.stem}_full" in stems
+        parse = parse_failed_log if failed else parse_log
+        run.decks.append(Deck(sp.stem, parse(_read(deck_log), str(deck_log)),
+                              sp.stat().st_mtime, deck_log.stat().st_mtime, failed))
     run.decks.sort(key=lambda d: d.start)
     # the command's output may be last written before its last deck's end
     run.end = max([run.end] + [d.end for d in run.decks])
