@@ -2,7 +2,9 @@ Review table
 ============
 
 The findings of the design reviews of the plan (the design review, first round DR1 to DR4,
-the second review's case 1, and the review of the revised gate drive DR12 to DR16), each with
+the second review's case 1, the review of the revised gate drive DR12 to DR16, and the
+review of the plan's next steps DR17, DR18 and DR21; DR19 and DR20 come with the work they
+guard), each with
 its failing case, severity, the fix or the reason for none, and the test or run that shows it.
 Figures name their run and say whether the pump core in it was schematic or extracted; rows
 of the sign-off (signoff/gaterail.toml) are named where they hold a finding in CI.
@@ -41,7 +43,8 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
      - serious
      - the soft start of the plan was dropped (second review, case 1); the stress is measured.
      - startup bench prints hv_vmax over the whole start-up from 0 V; row startup_hv_stress
-       (3.3 V at tt, ss_cold, ff_hot).
+       (3.3 V at ss_cold), and at tt and ff_hot row startup_cut_hv_stress on the first 2.5 us,
+       where the stress peaks (at 0.33 us; design notes, note 33).
    * - DR4
      - CI time: thousands of whole-macro cycles at several seconds each.
      - serious
@@ -75,8 +78,9 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
        no clock moves).
      - serious
      - S5 has its own boost cap, k about 0.6, and a wider switch (32 um).
-     - startup bench prints vgs_s5_max and vox_mb5_max (S5's gate-boost PMOS) at every
-       corner; both are inside hv_vmax, held to 3.3 V by row startup_hv_stress. Clean-clone
+     - startup and startup_cut benches print vgs_s5_max and vox_mb5_max (S5's gate-boost
+       PMOS) at every corner; both are inside hv_vmax, held to 3.3 V by rows
+       startup_hv_stress (ss_cold) and startup_cut_hv_stress (tt, ff_hot). Clean-clone
        CI run of d8a5bf0: S5's |Vgs| at most 2.65 V (tt), 2.42 V (ss_cold), 2.76 V (ff_hot);
        hv_vmax 2.99, 2.44, 3.27 V.
    * - DR15
@@ -85,19 +89,65 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
      - VB is precharged to VDD while BOOSTEN is low (hv PMOS, its gate pulled to VSS by an hv
        NMOS, its well on max(VDD, VB)); the doubler runs on CLKG, not on the BST sequence
        (design notes, note 13).
-     - startup bench from every node at 0 V (VB included) at every corner: row startup
-       (ss_cold) and startup_hv_stress; it prints vb_min_boosting. Clean-clone CI run of
-       d8a5bf0: settled in 6.87 us at ss_cold (5.56 us tt, 5.26 us ff_hot), VB at least 1.94 V
-       once boosting.
+     - from every node at 0 V (VB included): at ss_cold the whole start-up (startup bench,
+       row startup), at tt and ff_hot its first 2.5 us (startup_cut bench, rows
+       startup_cut_boost_rail and startup_cut_vout: VB and VOUT at the end of the cut run);
+       both print vb_min_boosting. Clean-clone CI run of d8a5bf0: settled in 6.87 us at
+       ss_cold (5.56 us tt, 5.26 us ff_hot), VB at least 1.94 V once boosting; CI 0075c59:
+       settled in 6.96 us at ss_cold, VB at least 1.95 V once boosting; at the end of the cut
+       run VB 2.24 V and VOUT 1.44 V (tt), 2.43 V and 1.47 V (ff_hot).
    * - DR16
      - CI time from the measured cost: 6.2 s a cycle, 100 minutes for the locked rows.
      - serious
      - time step capped at 0.5 ns instead of 0.2 ns, only measured nodes saved; the startup
        bench ends 3 us after the loop first skips a cycle (28 us only when it never does);
        klu, looser tolerances and a looser truncation test were tried and dropped (design
-       notes, notes 17 and 20); trapezoidal integration cut the Newton iterations a cycle by
-       21 % at the same figures, not yet taken (note 25). 2 s a cycle is not reached (unmet).
-     - README, sections Simulation speed and CI: clean-clone CI run of 520156e (extracted
-       core, the model bench included), 75 minutes on eight cores; regulation at tt 6.1 s a
-       cycle and startup at tt 8.8 s a cycle with other runs on the machine; some 4 hours
-       on two cores (unmet).
+       notes, notes 17 and 20); then the levers of DR17 and DR18: trapezoidal integration
+       (21 % fewer Newton iterations a cycle), trim runs that stop on a count, the cut
+       start-up (notes 32 to 35). 2 s a cycle is not reached (unmet).
+     - README, sections Simulation speed and CI: clean-clone CI run of 0075c59, 21,473 s of
+       transient analysis (CI 520156e: 28,400 s) and 56 minutes on eight cores (75);
+       regulation at tt 5.2 s a cycle with other runs on the machine (unmet; listed in
+       signoff/pending as sim_speed_dr16).
+   * - DR17
+     - The levers as first listed could not reach the 12,000 s budget: trim runs cut to three
+       limit cycles still need 36 to 45 cycles, the event view removes fewer instances than
+       hoped, trapezoidal integration saves a fifth, and 0.7 C and drawn blocks add more.
+     - serious
+     - each lever measured and held against its reference before it is relied on: trim runs
+       stop on the fifth resume edge after settling (benches/trim_run.sp) and a trimmed run at
+       the untrimmed run's own code and point is not simulated again; the event view keeps the
+       clock gate and drives T0..T3, BOOSTEN and READY through kit buffers (208 controller
+       devices become 44; built and compared, not taken, note 31); trapezoidal integration in
+       every bench, at reltol 1e-4 in the block decks too (design notes, notes 31 to 35).
+     - README, section Simulation speed: the cost table of CI 0075c59 (tools/cost_table.py),
+       21,473 s of transient analysis against 12,000 s (CI 520156e: 28,400 s): unmet, listed
+       in signoff/pending as sim_speed_dr16.
+   * - DR18
+     - CI's 30 minutes are set by one start-up run, which starts behind the trim and
+       headroom runs.
+     - serious
+     - the whole start-up at ss_cold alone; at tt and ff_hot a run cut at 2.5 us
+       (benches/startup_cut.sp) holds the stress, prints when it peaked (0.33 us) and fails a
+       peak less than 1 us before its end (row startup_cut_peak_lead). The start-up at ss_cold
+       still starts behind every trim and headroom run (the sign-off queues the runs in the
+       order of the locked rows) and sets the wall time.
+     - README, sections Simulation speed and CI: CI 0075c59 took 56 minutes on eight cores
+       (30 planned; unmet); the start-up at ss_cold ran from 1821 to 3315 s of the queue
+       (1492 s of transient analysis).
+   * - DR21
+     - The event view was to be checked where it does not run (regulation), the Liberty has
+       no corner of the sign-off's own, and an unknown state could reach the clock gate and the
+       BOOSTEN buffer as a mid-rail level.
+     - serious
+     - the views compared where the event view runs: startup at ss_cold and ff_hot, headroom
+       at ss_cold, one trim point, and regulation at tt; the Liberty corner named per corner
+       (slow at ss, typical at tt, fast at ff; by the supply in a plain deck, by the process
+       in the trim bench); an unknown output drives a failing level; the reset by EN is seen
+       from t = 0.
+     - design notes, note 31: the comparisons (gear; every figure within the tolerances but
+       headroom's vout_margin, -1.5 mV, on an output still rising 0.095 V/us; its cause was not
+       looked for) and the view's own tests (tests/test_ctrl_ev.py: the
+       Liberty corner, the failing levels, the reset from t = 0). Not taken in the sign-off:
+       with trapezoidal integration its co-simulation fell behind ngspice's time in 2 of 7
+       runs, an error that voids a run; every bench keeps the transistor view (unmet lever).

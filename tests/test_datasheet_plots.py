@@ -79,13 +79,15 @@ def test_limit_cycle_window():
 
 def test_trim_table_known():
     rows = dp.trim_rows(CASES / "datasheet_trim_known")
-    assert [r["point"] for r in rows] == ["ss_cold_temp_0_vdd_1.32", "tt_sample_1"]
+    assert [r["point"] for r in rows] == ["ss_cold_temp_0_vdd_1.32", "tt_sample_1", "tt_sample_2"]
     assert rows[0]["err_before"] == pytest.approx(1.0)
     assert rows[1]["err_before"] == pytest.approx(-1.0)
     assert (rows[0]["code"], rows[1]["code"]) == (7, 9)
     text = dp.trim_table(rows, "test")
     assert "| tt_sample_1 | 2.9700 | -1.000 | 9 | 3.0093 | +0.310 |" in text
     assert "ss_cold_temp_0_vdd_1.32 (trapezoidal retry)" in text
+    # a fallback to the 60-cycle deck is counted in retries too, but is no trapezoidal retry
+    assert "| tt_sample_2 (60-cycle run after a lost count) |" in text
 
 
 def test_trim_missing_line_fails(tmp_path):

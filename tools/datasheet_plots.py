@@ -336,7 +336,9 @@ def trim_rows(folder: Path) -> list[dict]:
             raise DatasheetError(f"{log}: error_pct {err} does not match vout_mean {vm}")
         rows.append({"point": p.name, "vout_untrimmed": vu, "err_before": (vu / V_TARGET - 1) * 100,
                      "code": int(code), "vout_mean": vm, "err_after": err,
-                     "retries": int(need_figure(figs, "retries", log))})
+                     "retries": int(need_figure(figs, "retries", log)),
+                     # the trim bench prints fallbacks since CI 0075c59; older logs have none
+                     "fallbacks": int(figs["fallbacks"]) if "fallbacks" in figs else 0})
     return rows
 
 
@@ -348,7 +350,12 @@ def trim_table(rows: list[dict], run: str) -> str:
              "| point | untrimmed (V) | error before (%) | code | trimmed (V) | error after (%) |",
              "|---|---|---|---|---|---|"]
     for r in rows:
-        note = " (trapezoidal retry)" if r["retries"] else ""
+        notes = []
+        if r["fallbacks"]:
+            notes.append("60-cycle run after a lost count")
+        if r["retries"] > r["fallbacks"]:
+            notes.append("trapezoidal retry")
+        note = f" ({', '.join(notes)})" if notes else ""
         lines.append(f"| {r['point']}{note} | {r['vout_untrimmed']:.4f} | {r['err_before']:+.3f} | "
                      f"{r['code']} | {r['vout_mean']:.4f} | {r['err_after']:+.3f} |")
     return "\n".join(lines) + "\n"

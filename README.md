@@ -17,9 +17,12 @@ whole-macro bench simulates the core extracted from it. A compact model (model/,
 and Lin) is fitted at each corner from block runs and held against the whole macro; the
 controller has a self-checking Icarus bench, a reset test and a run through the kit's stock
 OpenROAD flow; doc/datasheet.md is the datasheet. Every row of the specification is built
-and met at its corners in CI (Results below; both configurations SIGNOFF PASS in CI
-520156e); the stretch ripple of 60 mV and the simulation speed of design review DR16 are not
-met, and are listed in signoff/pending.
+and met at its corners in CI (Results below, CI 0075c59). Listed in signoff/pending as not met:
+the stretch ripple of 60 mV; the simulation cost's budget of design review DR16 to DR18
+(12,000 s of transient analysis and 30 minutes on eight cores: 21,473 s and 56
+minutes); and the plan's 12 ns conduction window at ss_cold (clkgen_window, a project row:
+11.87 ns, which the clkgen bench read as 12.15 ns at a loose tolerance), so the macro's
+sign-off stands at SIGNOFF OPEN.
 
 ## Block diagram
 
@@ -66,34 +69,36 @@ met, and are listed in signoff/pending.
 
 Each figure names its run. "extracted" means the whole macro with the pump core extracted
 from its drawn layout (devices, junction areas, coupling caps; the other blocks are
-schematics), as every bench of the macro configuration now runs; "schematic" a run before
-that. "CI 520156e" is the clean-clone CI run of commit 520156e (`bash .ci/run`, empty HOME,
-eight cores), whose figures were read from its report (build/signoff/gaterail/spec/values.csv)
-and run folders.
+schematics), as every bench of the macro configuration runs. "CI 0075c59" is the clean-clone
+CI run of commit 0075c59 (`bash .ci/run`, empty HOME, eight cores; trapezoidal integration,
+every deck at reltol 1e-4), whose figures were read from its report
+(build/signoff/gaterail/spec/values.csv) and run folders; "CI 520156e" the run before this
+round's levers (gear), for comparison.
 
 | row | limit | figure (corner), run | netlist |
 |---|---|---|---|
-| function_tt / function, mean output, code 8 | 2.85 to 3.15 V / 2.76 to 3.33 V | 3.0000 V (tt), 2.9975 V (ss_cold), 3.0038 V (ff_hot): CI 520156e | extracted |
-| ripple | 120 mV (stretch 60) | 63.5 mV (tt), 64.1 mV (ss_cold), 72.2 mV (ff_hot): CI 520156e; stretch unmet at all three | extracted |
-| efficiency | 22 % (stretch 30 % at tt) | 38.1 % (tt), 42.2 % (ss_cold), 33.4 % (ff_hot), over whole limit cycles with the decap's stored energy: CI 520156e | extracted |
-| supply_current, tt | 0.8 mA | 0.329 mA: CI 520156e | extracted |
-| regulation_hv_stress / regulation_lv_stress | 3.3 V / 1.45 V | 2.34 / 1.30 V (tt), 2.10 / 1.21 V (ss_cold), 2.55 / 1.40 V (ff_hot): CI 520156e | extracted |
-| vout_trimmed, twelve points | 2.94 to 3.06 V | 2.9928 V (ff_hot, 1.08 V, 100 C) to 3.0149 V (ss_cold, 1.32 V, 0 C), all twelve points; one run (tt, 1.32 V, 0 C, trimmed) stopped on its time step with gear and ran with trapezoidal integration: CI 520156e | extracted |
-| trim_mismatch, 8 samples at tt | -2 to 2 % | -0.497 to +0.506 %, all eight samples (sample 8: both runs retried with trapezoidal integration): CI 520156e | extracted |
-| open_loop, ss_cold, 16 samples | mean - 3 sigma >= 0.1 V | 0.866 V mean, sigma 2.2 mV: 0.860 V, from nodes precharged near the open-loop output (design notes, note 30; from 0 V, CI ff739db read 0.522 V before the output had settled): CI 520156e | extracted |
-| switch_vgs_s1..s5, ss_cold (plan's 1.5 V) | >= 1.5 V | 1.759, 1.594, 1.599, 1.598, 1.731 V (nominal sample, the rows' figures; least of the 16 samples 1.749, 1.580, 1.590, 1.586, 1.729 V): CI 520156e | extracted |
-| s1_conduction_vgs | >= 0.9 V | 1.97 V (tt), 1.76 V (ss_cold): CI 520156e | extracted |
-| startup, ss_cold | <= 25 us | 6.92 us (ss_cold; settled, skipping in the final window; run ended at 10.33 us); also 5.51 us (tt), 5.26 us (ff_hot): CI 520156e | extracted |
-| startup_hv_stress (with S5's \|Vgs\|, DR14) | <= 3.3 V | 2.98 V (tt), 2.42 V (ss_cold), 3.25 V (ff_hot): CI 520156e | extracted |
-| core_open_loop (pump_core alone) | >= 3.1 V | 4.163 V (tt), 3.748 V (ss_cold), 4.496 V (ff_hot): `signoff run signoff/pump_core.toml` in CI 520156e, SIGNOFF PASS (DRC, LVS, extraction; the layout fault caught) | extracted (layout) |
-| boost_rail, VB's minimum | >= 1.9 V (project row) | 2.173 V (tt), 1.960 V (ss_cold), 2.358 V (ff_hot): CI 520156e | extracted |
-| clkgen_window | >= 12 ns (project row) | 17.28 ns (tt), 12.15 ns (ss_cold), 19.23 ns (ff_hot): CI 520156e | schematic (clkgen and boost; the core's caps estimated) |
-| clkgen_spacing (BST at 75 % of VB before PHI falls) | >= 1.5 ns | 2.34 ns (tt), 3.56 ns (ss_cold), 1.64 ns (ff_hot): CI 520156e | schematic (clkgen and boost; the core's caps estimated) |
-| divider_ratio / divider_step | 0.1 % / -3 to 3 % | 0.0018 / +0.41 % (tt), 0.0051 / -0.59 % (ss_cold), 0.0057 / +0.31 % (ff_hot): CI 520156e | schematic divider |
-| comparator_decision | <= 10 ns | 2.43 ns (tt), 3.25 ns (ss_cold), 3.39 ns (ff_hot): CI 520156e | schematic comparator |
-| model_agreement, efficiency of the compact model against the macro | <= 3 pp | 0.018 pp (tt: 38.08 against 38.06 %), 0.057 pp (ss_cold: 42.17 / 42.23 %), 0.009 pp (ff_hot: 33.37 / 33.38 %): CI 520156e | model; extracted |
-| logic_bench / logic_reset (Icarus, RTL and synthesised netlist) | 0 / 0 | 0 failures, 0 unknown outputs: CI 520156e | logic |
-| logic_setup_slack / logic_hold_slack / logic_route (stock OpenROAD flow, slow and fast Liberty, 5 % derate) | >= 0 ns / >= 0 ns / 0 | 38.86 ns (slow), 0.129 ns (fast), 0 violations: CI 520156e | routed controller |
+| function_tt / function, mean output, code 8 | 2.85 to 3.15 V / 2.76 to 3.33 V | 3.0000 V (tt), 2.9998 V (ss_cold), 3.0038 V (ff_hot): CI 0075c59 | extracted |
+| ripple | 120 mV (stretch 60) | 63.5 mV (tt), 66.7 mV (ss_cold), 72.2 mV (ff_hot): CI 0075c59; stretch unmet at all three (CI 520156e with gear read 64.1 mV at ss_cold, 3.7 % below the reference at a tenth of the step, design notes, note 32) | extracted |
+| efficiency | 22 % (stretch 30 % at tt) | 38.0 % (tt), 42.2 % (ss_cold), 33.3 % (ff_hot), over whole limit cycles with the decap's stored energy: CI 0075c59 | extracted |
+| supply_current, tt | 0.8 mA | 0.330 mA: CI 0075c59 | extracted |
+| regulation_hv_stress / regulation_lv_stress | 3.3 V / 1.45 V | 2.34 / 1.30 V (tt), 2.10 / 1.21 V (ss_cold), 2.55 / 1.40 V (ff_hot): CI 0075c59 | extracted |
+| vout_trimmed, twelve points | 2.94 to 3.06 V | 2.9923 V (ff_hot, 1.08 V, 0 C) to 3.0156 V (ss_cold, 1.32 V, 0 C), all twelve points; the trimmed run at tt, 1.32 V, 100 C lost its count and ran as the 60-cycle deck (design notes, note 35): CI 0075c59 | extracted |
+| trim_mismatch, 8 samples at tt | -2 to 2 % | -0.498 to +0.540 %, all eight samples (samples 1 and 4: the untrimmed run, sample 6: the trimmed run ran as the 60-cycle deck): CI 0075c59 | extracted |
+| open_loop, ss_cold, 16 samples | mean - 3 sigma >= 0.1 V | 0.866 V mean, sigma 2.2 mV: 0.859 V, from nodes precharged near the open-loop output (design notes, note 30): CI 0075c59 | extracted |
+| switch_vgs_s1..s5, ss_cold (plan's 1.5 V) | >= 1.5 V | 1.758, 1.594, 1.598, 1.598, 1.731 V (nominal sample, the rows' figures; least of the 16 samples 1.748, 1.580, 1.589, 1.585, 1.729 V): CI 0075c59 | extracted |
+| s1_conduction_vgs | >= 0.9 V | 1.97 V (tt), 1.76 V (ss_cold): CI 0075c59 | extracted |
+| startup, ss_cold | <= 25 us | 6.96 us (settled, skipping in the final window; run ended at 10.33 us): CI 0075c59; 5.51 us (tt) and 5.26 us (ff_hot) in CI 520156e, the last run that simulated the whole start-up there | extracted |
+| startup_hv_stress (ss_cold) / startup_cut_hv_stress (tt, ff_hot; with S5's \|Vgs\|, DR14) | <= 3.3 V | 2.42 V (ss_cold, whole start-up); 2.98 V (tt), 3.25 V (ff_hot) in the first 2.5 us, peaking 2.17 us before the cut run's end (row startup_cut_peak_lead, 1 us): CI 0075c59 | extracted |
+| startup_cut_boost_rail / startup_cut_vout (DR15, tt and ff_hot) | >= 1.9 V / >= 1.0 V | 2.24 / 1.44 V (tt), 2.43 / 1.47 V (ff_hot) at the end of the cut run: CI 0075c59 | extracted |
+| core_open_loop (pump_core alone) | >= 3.1 V | 4.162 V (tt), 3.745 V (ss_cold), 4.497 V (ff_hot): `signoff run signoff/pump_core.toml` in CI 0075c59, SIGNOFF PASS (DRC, LVS, extraction; the layout fault caught) | extracted (layout) |
+| boost_rail, VB's minimum | >= 1.9 V (project row) | 2.175 V (tt), 1.961 V (ss_cold), 2.361 V (ff_hot): CI 0075c59 | extracted |
+| clkgen_window | >= 12 ns (project row) | 17.19 ns (tt), 11.87 ns (ss_cold, unmet, listed: at the default tolerance the bench had read 12.15 ns, note 32), 19.14 ns (ff_hot): CI 0075c59 | schematic (clkgen and boost; the core's caps estimated) |
+| clkgen_spacing (BST at 75 % of VB before PHI falls) | >= 1.5 ns | 2.37 ns (tt), 3.67 ns (ss_cold), 1.65 ns (ff_hot): CI 0075c59 | schematic (clkgen and boost; the core's caps estimated) |
+| divider_ratio / divider_step | 0.1 % / -3 to 3 % | 0.0018 / +0.41 % (tt), 0.0051 / -0.60 % (ss_cold), 0.0057 / +0.31 % (ff_hot): CI 0075c59 | schematic divider |
+| comparator_decision | <= 10 ns | 2.52 ns (tt), 3.27 ns (ss_cold), 3.49 ns (ff_hot): CI 0075c59 | schematic comparator |
+| model_agreement, efficiency of the compact model against the macro | <= 3 pp | 0.097 pp (tt: 38.05 against 37.95 %), 0.020 pp (ss_cold: 42.15 / 42.17 %), 0.033 pp (ff_hot: 33.29 / 33.26 %): CI 0075c59 | model; extracted |
+| logic_bench / logic_reset (Icarus, RTL and synthesised netlist) | 0 / 0 | 0 failures, 0 unknown outputs: CI 0075c59 | logic |
+| logic_setup_slack / logic_hold_slack / logic_route (stock OpenROAD flow, slow and fast Liberty, 5 % derate) | >= 0 ns / >= 0 ns / 0 | 38.86 ns (slow), 0.129 ns (fast), 0 violations: CI 0075c59 | routed controller |
 
 The sign-off's report labels these figures "schematic" since the macro as a whole has no
 layout; its run folders' netlists hold pump_core as extracted by Magic, and it notes the
@@ -103,7 +108,9 @@ Crossings (`make crossings`, doc/crossings.md, the macro configuration with the 
 core, run on the tree committed as 9c5b1ee): every block's rows hold at slow transistors with
 fast passives (1.08 V, 0 C), fast at 1.08 V and 100 C, and fast at 1.32 V and 100 C with slow
 passives; the least margins are boost_rail 1.940 V (x_ss_cold_bcs and x_ff_hot_low, against
-1.9 V; design notes, note 15) and clkgen_spacing 1.836 ns at x_ff_hot_wcs (1.5 ns).
+1.9 V; design notes, note 15) and clkgen_spacing 1.836 ns at x_ff_hot_wcs (1.5 ns). Those
+block benches ran at the default tolerance then (note 32), and the crossings were not run
+again.
 
 The drawn core (doc/pump_core_layout.png): 196.0 um x 233.8 um = 45,832 um2; DRC: no
 violation (the kit's deck; density and antenna rules not run), LVS: 41 devices and 7 ports
@@ -120,23 +127,32 @@ their reasons; while any stands there the verdict is SIGNOFF OPEN at best.
 
 ## Commands
 
-    make            # synthesise the controller (build/ctrl) and draw the pump core (build/gds)
+    make            # synthesise the controller (build/ctrl) with its event-driven view, draw the pump core (build/gds)
     make sim        # the regulation bench at tt, through signoff, with its figures
     make test       # the Python tests, the own rule measures, then signoff run on each configuration
     make rules      # the own LU.b and wide-metal spacing measures on the drawn core
     make crossings  # each block's shortest bench at the three crossings (outside CI)
     make curves-check  # the model's curves against the macro at tt (outside CI; doc/curves_check.md)
+    make datasheet-runs  # the datasheet's own runs at tt, with waveforms (outside CI)
     make plots RUN=build/signoff/gaterail NAME="CI <commit>"  # redraw doc/img/*.png from a run
     make flow       # the controller through the stock OpenROAD flow, with its slacks
 
 Every target builds what it needs first (the controller's subcircuit and the drawn core, whose
 layout each macro bench simulates extracted), so each works on a fresh clone; they need
-PDK_ROOT, yosys, klayout, ngspice and signoff, and `make flow` FLOW_HOME.
+PDK_ROOT, yosys, iverilog, klayout, ngspice and signoff, and `make flow` FLOW_HOME. The
+controller's event-driven view (build/ctrl/gaterail_ctrl_ev.sp, design notes, note 31) is
+built and tested but no sign-off bench takes it yet.
 
 `make curves-check` runs, with `signoff sim` and signoff/curves/gaterail.toml (the
 configuration with three more typical corners, never given to `signoff run`), the model bench
 at tt for the fit, then the regulation bench at 20 uA, at 80 uA and at 1.08 V (50 uA), three
 at a time (CURVES_JOBS), some 10 minutes a run; run folders in build/curves.
+
+`make datasheet-runs` runs the startup and regulation benches at tt with their waveforms
+written (signoff/datasheet/gaterail.toml, the corner tt_waves; sign-off runs write none, since
+the waveforms cost disk, not time) into build/datasheet, some 30 minutes; its folders are
+build/datasheet/spec/startup/tt_waves and build/datasheet/spec/regulation/tt_waves, for
+`make plots STARTUP=... REGULATION=...`.
 
 `make plots` redraws the datasheet's plots (startup, regulation and the model's curves) from
 the run folders of a sign-off run, RUN/spec/startup/tt, RUN/spec/regulation/tt and
@@ -151,37 +167,87 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 ## Simulation speed
 
 The whole macro is about 470 PSP devices (controller 208 transistors, clkgen 102, divider 68,
-boost 47, comparator 32, pump 20, clock buffer 8). The macro benches cap the time step at
-0.5 ns (half a clock edge) instead of the first cut's 0.2 ns, save only measured nodes and
-print points_per_cycle and ngspice's rusage. They run at reltol = 1e-4, which they need
-(design notes, note 17); a looser truncation test at that tolerance (trtol = 70) stopped the
-regulation bench (note 20). The trim runs take the regulation deck as it is and run a deck
-that stops on its time step once more with trapezoidal integration (note 23).
-Where the time goes and what was tried since, trapezoidal integration among it (21 % fewer
-Newton iterations a cycle, not yet taken): design notes, note 25.
+boost 47, comparator 32, clock buffer 8) and the extracted pump core's finger devices. The
+macro benches cap the time step at 0.5 ns (half a clock edge), save only measured nodes and
+print points_per_cycle and ngspice's rusage, as every deck now does (benches/profile.inc).
+Every deck runs at reltol = 1e-4 (the macro decks need it, design notes, note 17; the block
+decks read their timing up to 0.3 ns off without it, note 32).
 
-Cost, clean-clone CI run of 520156e (eight cores, up to eight simulations at a time, the
-extracted pump core), ngspice's transient analysis time:
-- regulation at tt: 60 cycles, 482 accepted time points a cycle (661 with the 179 rejected),
-  2414 Newton iterations a cycle; 365 s, 6.1 s a cycle (497 s, 8.3 s a cycle in CI ff739db,
-  the same deck and points, with more runs sharing the machine).
-- startup at tt: the run ends 3 us after the loop first skips a cycle (benches/settle_run.inc;
-  28 us only when it never does), here at 8.83 us, 177 cycles; 663 time points a cycle;
-  1547 s, 8.8 s a cycle. At ss_cold: 1833 s.
-- All 68 ngspice runs of gaterail's sign-off together (the model bench's twelve among them):
-  28,400 s of transient analysis (7.9 h, each measured while others ran), so some 4 hours on
-  two cores against the 120-minute limit; the whole CI run took 75 minutes on eight.
+The levers of the architecture (section Simulation cost), each held against its reference
+(tolerances: vout_mean 1 mV, ripple_pp 2 %, efficiency 0.3 points, t_settle 2 %, switch
+|Vgs| 10 mV, stress 20 mV for all levers together); the runs are in the design notes named:
 
-The 2 s a cycle (3 s for start-up) of design review DR16 is not reached, by a factor of about
-three to four: device evaluation of the PSP models is most of the time (85 % in a profile of commit
-82887a1), and the tolerance the benches
-need doubles the time points a cycle (224 at the default).
+| lever | where | held against | result | taken |
+|---|---|---|---|---|
+| trapezoidal integration (note 32) | every bench of both configurations | runs at a tenth of the step with gear: regulation at tt, ss_cold and ff_hot, headroom at ss_cold, the five block benches at the three corners | within 0.2 mV, 0.11 %, 0.021 points, 1.1 mV of \|Vgs\|, 3.3 mV of stress, 0.04 ns of clkgen's timing; 21 % fewer Newton iterations a cycle than gear (regulation, tt) | yes |
+| trim runs that stop on the fifth resume edge after settling (note 34) | trim | the 60-cycle regulation run, its waveform, at tt, ss_cold and ff_hot | -0.21, 0, +0.98 mV of vout_mean; 40.6, 52.6 and 38.6 cycles for 60 | yes |
+| a trimmed run at the untrimmed run's own code and point is that run (note 34) | trim, the mismatch samples at code 8 | the same deck behind the same header | the same figure; one run fewer | yes |
+| the whole start-up at ss_cold only, a run cut at 2.5 us at tt and ff_hot (note 33) | startup, startup_cut | the whole run, which the cut run is up to its end | hv_vmax, lv_vmax and S5's figures to the digit; the stress peaks at 0.33 us and falls after it | yes |
+| the controller's event-driven view (note 31) | startup, headroom, trim | the transistor view (gear) | within the tolerances but headroom's vout_margin (-1.5 mV); 1.55 times faster; with trapezoidal integration its co-simulation fell behind ngspice's time in 2 of 7 runs (an error) | no: every bench keeps the transistor view |
+| the datasheet's waveforms only in its own runs | regulation, startup | - | disk only: sign-off runs write no waveform file (signoff/datasheet/gaterail.toml, `make datasheet-runs`) | yes |
 
-Accuracy of the 0.5 ns step, regulation at tt with the extracted core, against a run at a tenth
-of the step (both at reltol = 1e-4; `signoff sim` of copies of the configuration and deck,
-this round): vout_mean 3.0007 V in both (under 0.1 mV apart), ripple_pp 71.548 against
-71.529 mV (+0.03 %), efficiency 38.161 against 38.075 % (+0.09 points), idd 0.33107 against
-0.33179 mA (-0.22 %); 491 against 1229 time points a cycle.
+Cost table, clean-clone CI run of 0075c59 (eight cores, up to eight simulations at a time;
+generated by `python3 tools/cost_table.py --by-corner build/signoff/gaterail` in that run's
+clone: one row a bench and corner, the samples and points of a corner together; start and end
+in seconds of the sign-off's queue from its first run; the faults' runs, made in copies of the
+project, are not in it; the same run a row: doc/cost_table.md):
+
+| bench | corner | runs | decks | cycles | points a cycle | iterations a cycle | tran s | first start s | last end s |
+|---|---|--:|--:|--:|--:|--:|--:|--:|--:|
+| trim | tt | 12 | 23 | 855.5 | 362 | 1904 | 6422.7 | 0 | 1815 |
+| trim | ss_cold | 4 | 8 | 381.6 | 349 | 1850 | 1962.4 | 0 | 843 |
+| regulation | tt | 1 | 1 | 60.0 | 363 | 1909 | 310.8 | 0 | 313 |
+| regulation | ff_hot | 1 | 1 | 60.0 | 348 | 1794 | 284.1 | 0 | 286 |
+| regulation | ss_cold | 1 | 1 | 60.0 | 390 | 2123 | 338.5 | 0 | 341 |
+| trim | ff_hot | 4 | 8 | 314.5 | 381 | 2007 | 1869.1 | 421 | 967 |
+| headroom | ss_cold | 17 | 17 | 680.0 | 507 | 2858 | 5346.6 | 999 | 2480 |
+| startup | ss_cold | 1 | 1 | 206.6 | 490 | 2751 | 1492.3 | 1821 | 3315 |
+| model | tt | 1 | 5 | 176.0 | 428 | 2322 | 637.8 | 1892 | 2537 |
+| model | ss_cold | 1 | 5 | 176.0 | 428 | 2392 | 672.6 | 1973 | 2654 |
+| model | ff_hot | 1 | 5 | 176.0 | 423 | 2249 | 612.4 | 1994 | 2613 |
+| logic | tt | 1 | 0 | no ngspice deck | | | | 2037 | 2037 |
+| flow | tt | 1 | 0 | no ngspice deck | | | | 2037 | 2076 |
+| startup_cut | tt | 1 | 1 | 50.0 | 530 | 2940 | 437.1 | 2061 | 2500 |
+| startup_cut | ff_hot | 1 | 1 | 50.0 | 522 | 2826 | 421.7 | 2071 | 2494 |
+| headroom | tt | 1 | 1 | 40.0 | 524 | 2882 | 343.8 | 2076 | 2422 |
+| clkgen | tt | 1 | 1 | 28.1 | 478 | 2766 | 76.2 | 2422 | 2499 |
+| clkgen | ss_cold | 1 | 1 | 28.1 | 453 | 2698 | 73.0 | 2480 | 2554 |
+| clkgen | ff_hot | 1 | 1 | 28.1 | 486 | 2773 | 74.2 | 2494 | 2569 |
+| comparator | tt | 1 | 1 | 39.5 | 535 | 1381 | 11.2 | 2499 | 2511 |
+| comparator | ss_cold | 1 | 1 | 39.5 | 530 | 1326 | 10.9 | 2500 | 2511 |
+| comparator | ff_hot | 1 | 1 | 39.5 | 541 | 1473 | 11.8 | 2511 | 2523 |
+| divider | tt | 1 | 1 | 14.0 | 295 | 870 | 6.7 | 2511 | 2522 |
+| divider | ss_cold | 1 | 1 | 14.0 | 290 | 844 | 6.4 | 2522 | 2534 |
+| divider | ff_hot | 1 | 1 | 14.0 | 297 | 900 | 6.9 | 2523 | 2534 |
+| boost | tt | 1 | 1 | 23.2 | 353 | 1532 | 14.8 | 2534 | 2549 |
+| boost | ss_cold | 1 | 1 | 23.2 | 329 | 1427 | 13.9 | 2534 | 2549 |
+| boost | ff_hot | 1 | 1 | 23.2 | 366 | 1605 | 15.3 | 2537 | 2553 |
+
+- Transient analysis summed: 21473 s over 90 of 90 ngspice runs; over the budget of 12,000 s.
+- Longest run in the queue: startup ss_cold, 1494 s (from 1821 s to 3315 s), 1492 s of transient analysis.
+- Most transient analysis in one run: startup ss_cold, 1492 s (from 1821 s to 3315 s in the queue).
+- Wall time, first start to last end: 3315 s (55.2 min); over the 30 minutes on eight cores (the folder does not say how many cores the run had).
+- Runs with no ngspice deck (in the queue, not in the sums): logic tt, flow tt.
+
+Against the budget of the architecture (design review DR17, DR18): not met (listed in signoff/pending as
+sim_speed_dr16, with these figures):
+- transient analysis summed: 21,473 s against 12,000 s (CI 520156e: 28,400 s, -24 %). Trim
+  is 10,254 s of it (48 %: 35 count runs of 38 to 53 cycles and the four 60-cycle runs of
+  the fallback), headroom 5,690 s (27 %, 17 open-loop runs of 40 cycles at 2,860 Newton
+  iterations a cycle), the model bench 1,923 s, the start-up at ss_cold 1,492 s, regulation
+  933 s, the cut start-ups 859 s, the block benches 325 s.
+- wall time: the sign-off's queue ran 3315 s (55 minutes); CI, from clone to exit, 3367 s
+  (56 minutes; CI 520156e: 75). The start-up at ss_cold started at 1821 s, behind every trim
+  and headroom run, and ended last, at 3315 s (1492 s of transient analysis, 7.2 s a cycle).
+- the average Newton iteration took 2.5 ms over the run's 8.58 million: on two cores the
+  sign-off alone would take about 3 hours (an estimate from those counts, not run), over the
+  120 minutes.
+- DR16's 2 s a clock cycle: regulation at tt 5.2 s a cycle (trapezoidal, 1909 iterations a
+  cycle), start-up at ss_cold 7.2 s.
+What would close it (not done): the event view of the controller (1.55 times faster in
+every bench that takes it, note 31) once its co-simulation does not fall behind ngspice's
+time; a headroom bench that starts settled (its precharge re-derived, architecture, section
+Ripple) and needs a shorter run; and the next levers sized from this table.
 
 ## Documents
 
@@ -190,8 +256,11 @@ this round): vout_mean 3.0007 V in both (under 0.1 mV apart), ripple_pp 71.548 a
 - doc/img/*.png: the datasheet's plots (generated by tools/datasheet_plots.py and
   tools/model_curves.py from the runs that they name).
 - doc/design-notes.md: each design failure met, with cause and fix.
-- doc/design_review.rst: the review table, DR1 to DR4, the second review's case 1, DR12 to DR16.
+- doc/design_review.rst: the review table, DR1 to DR4, the second review's case 1, DR12 to
+  DR18 and DR21.
 - doc/crossings.md: the crossings' figures (generated by tools/crossings.py).
+- doc/cost_table.md: the cost of every ngspice run of CI 0075c59 (generated by
+  tools/cost_table.py).
 - doc/curves_check.md: the model's curves against the whole macro at tt (generated by
   tools/curves_check.py, `make curves-check`).
 - doc/pump_core_layout.png: the drawn core (generated by layout/plot.py).
@@ -221,6 +290,24 @@ eight cores):
   219bc98 folds the model bench's time-step retry into the trim bench's and gives the model
   curves' plots one finishing helper (the project's tests and `make rules` run, the curves
   redrawn identical pixel for pixel); CI was not run again.
-The startup runs start last (signoff runs the benches in the specification's order). On two
-cores a whole run would take some 4 hours (see Simulation speed), over the 120-minute
-limit: design review DR16 is not met.
+- 1140dd0 (the simulation cost's levers: trapezoidal integration, the block decks at
+  reltol 1e-4, trim runs that stop on a count, the cut start-up): SIGNOFF FAIL after 3563 s
+  (59 minutes): four trim runs that stop on a count lost their count after a resume and gave
+  no figure (design notes, note 35); clkgen_window at ss_cold failed, listed (note 32);
+  every other row of gaterail met. make stopped there: pump_core was not run. About
+  22,300 s of transient analysis (the ngspice logs' own counts summed by hand).
+- 0075c59 (a trim count run that fails runs as the 60-cycle deck; the datasheet's waveforms
+  only in its own runs): green, exit 0, after 3367 s (56
+  minutes): gaterail SIGNOFF OPEN (38 of 39 spec items, the one that failed, clkgen_window at
+  ss_cold, on the pending list; the three planted faults caught), pump_core SIGNOFF PASS (DRC,
+  LVS, extraction, core_open_loop, the planted layout fault caught). Four trim count runs fell
+  back to the 60-cycle deck, as note 35 says. The stretch ripple row is printed as missed
+  (72.2 mV at ff_hot). Later commits change documents, this README and signoff/pending's own
+  rows, let tools/cost_table.py read a deck that failed and ran again (its seconds count, its
+  cycles do not; without it the tool refused this run's folder) and tools/datasheet_plots.py
+  name such a run in the trim table; their tests run, CI was not run again.
+The sign-off queues its runs in the order of the rows, the locked ones first (seen in the run
+folders' times of CI 1140dd0): the
+regulation runs, the trim runs, the headroom samples, then the start-up at ss_cold. On two
+cores a whole run takes about 3 hours, estimated from the iteration counts of CI 0075c59
+(not run on two cores) (see Simulation speed).

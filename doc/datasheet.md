@@ -14,6 +14,7 @@ Every figure names its run and its netlist.
 
 | run | what was run |
 |---|---|
+| CI 0075c59 | clean-clone CI run of commit 0075c59 (`bash .ci/run`: `signoff run signoff/gaterail.toml`, SIGNOFF OPEN with clkgen_window at ss_cold on the pending list, and `signoff/pump_core.toml`, SIGNOFF PASS), figures from its values.csv and its run folders' logs. The circuits are those of CI 520156e; the benches integrate with the trapezoidal method, every deck at reltol 1e-4, the trim runs stop on a count of limit cycles, and the whole start-up is run at ss_cold only (tt and ff_hot: its first 2.5 us); design notes, notes 32 to 35. |
 | CI 520156e | clean-clone CI run of commit 520156e (`bash .ci/run`: `signoff run signoff/gaterail.toml` and `signoff/pump_core.toml`, both SIGNOFF PASS), figures from its values.csv and its run folders' logs. The circuits are those of CI ff739db (the run before it; every figure of this table but the headroom bench's agrees with that run's to the digits printed here); the headroom bench now starts precharged. |
 | sim tt | `signoff sim signoff/gaterail.toml startup --corner tt` and `... regulation --corner tt` on the tree of 7e2a02c with one `wrdata` line added to each of the two decks (the waveforms of the plots below). Their run.sp and cells.spice are those of CI ff739db but for that line. |
 
@@ -68,34 +69,34 @@ VDD, temperature and process at each corner; 50 uA into 200 pF; code 8 unless sa
 
 | parameter | min | typ | max | unit | limit | run | netlist |
 |---|---|---|---|---|---|---|---|
-| output, mean in regulation, code 8 | 2.9975 (ss_cold) | 3.0000 | 3.0038 (ff_hot) | V | 2.85 to 3.15 at tt, 2.76 to 3.33 at every corner | CI 520156e | macro, core extracted |
-| output after trim, 12 supply/temperature points | 2.9928 (ff_hot, 1.08 V, 100 C) | | 3.0149 (ss_cold, 1.32 V, 0 C) | V | 2.94 to 3.06 | CI 520156e | macro, core extracted |
-| error after trim, 8 mismatch samples at tt | -0.497 | | +0.506 | % | -2 to 2 | CI 520156e | macro, core extracted |
-| ripple, peak to peak | 63.5 (tt) | 63.5 | 72.2 (ff_hot) | mV | 120 (stretch 60: not met) | CI 520156e | macro, core extracted |
-| efficiency, output power (with the decap's stored-energy change) over all power from VDD, whole limit cycles | 33.4 (ff_hot) | 38.1 | 42.2 (ss_cold) | % | 22 (stretch 30 at tt: met) | CI 520156e | macro, core extracted |
-| supply current in regulation | 0.326 (ss_cold) | 0.329 | 0.338 (ff_hot) | mA | 0.8 at tt | CI 520156e (row at tt; ss_cold and ff_hot from the regulation run logs) | macro, core extracted |
-| start-up, EN to within 2 % of final | 5.26 (ff_hot) | 5.51 | 6.92 (ss_cold) | us | 25 at ss_cold | CI 520156e (row at ss_cold; tt and ff_hot from the startup run logs) | macro, core extracted |
-| start-up overshoot above the final mean | 30.6 (tt) | 30.6 | 34.0 (ff_hot) | mV | none | CI 520156e, startup run logs | macro, core extracted |
-| open-loop output minus 3.0 V, 50 uA into 10 pF (headroom bench, precharged) | 0.860 (ss_cold, mean - 3 sigma of 16 samples; mean 0.866, sigma 2.2 mV) | 1.348 (tt, nominal) | | V | mean - 3 sigma >= 0.1 at ss_cold | CI 520156e (note 1) | macro, core extracted |
-| open-loop output, pump core alone, 50 uA | 3.748 (ss_cold) | 4.163 | 4.496 (ff_hot) | V | 3.1 | CI 520156e, signoff/pump_core.toml | core extracted |
-| worst hv device voltage, start-up from 0 V | 2.42 (ss_cold) | 2.98 | 3.25 (ff_hot) | V | 3.3 | CI 520156e | macro, core extracted |
-| worst hv device voltage, regulation | 2.10 (ss_cold) | 2.34 | 2.55 (ff_hot) | V | 3.3 | CI 520156e | macro, core extracted |
-| worst lv device voltage, regulation | 1.21 (ss_cold) | 1.30 | 1.40 (ff_hot) | V | 1.45 | CI 520156e | macro, core extracted |
-| boost rail VB, least under the pump's BST load | 1.960 (ss_cold) | 2.173 | 2.358 (ff_hot) | V | 1.9 | CI 520156e | boost + core extracted |
-| switch \|Vgs\| in conduction, S1 to S5, ss_cold, least over 16 mismatch samples | 1.580 (S2) | | 1.749 (S1) | V | 1.5 | CI 520156e (nominal sample, the rows' figures: 1.594 (S2) to 1.759 (S1)) | macro, core extracted |
-| clkgen conduction window | 12.15 (ss_cold) | 17.28 | 19.23 (ff_hot) | ns | 12 | CI 520156e | schematic |
-| clkgen BST-to-PHI spacing, least | 1.64 (ff_hot) | 2.34 | 3.56 (ss_cold) | ns | 1.5 | CI 520156e | schematic |
-| comparator decision time, 1 mV | 2.43 (tt) | 2.43 | 3.39 (ff_hot) | ns | 10 | CI 520156e | schematic |
-| comparator kickback at FB and VREF | 0.0007 (tt) | 0.0007 | 0.015 (ff_hot) | mV | 1 | CI 520156e | schematic |
-| divider tap ratio error over the 16 codes, DC | 0.0018 (tt) | 0.0018 | 0.0057 (ff_hot) | % | 0.1 | CI 520156e | schematic |
-| divider step error, half a period after a VOUT step | -0.59 (ss_cold) | +0.41 | +0.41 (tt) | % | -3 to 3 | CI 520156e | schematic |
+| output, mean in regulation, code 8 | 2.9998 (ss_cold) | 3.0000 | 3.0038 (ff_hot) | V | 2.85 to 3.15 at tt, 2.76 to 3.33 at every corner | CI 0075c59 | macro, core extracted |
+| output after trim, 12 supply/temperature points | 2.9923 (ff_hot, 1.08 V, 0 C) | | 3.0156 (ss_cold, 1.32 V, 0 C) | V | 2.94 to 3.06 | CI 0075c59 | macro, core extracted |
+| error after trim, 8 mismatch samples at tt | -0.498 | | +0.540 | % | -2 to 2 | CI 0075c59 | macro, core extracted |
+| ripple, peak to peak | 63.5 (tt) | 63.5 | 72.2 (ff_hot) | mV | 120 (stretch 60: not met) | CI 0075c59 (ss_cold 66.7) | macro, core extracted |
+| efficiency, output power (with the decap's stored-energy change) over all power from VDD, whole limit cycles | 33.3 (ff_hot) | 38.0 | 42.2 (ss_cold) | % | 22 (stretch 30 at tt: met) | CI 0075c59 | macro, core extracted |
+| supply current in regulation | 0.327 (ss_cold) | 0.330 | 0.339 (ff_hot) | mA | 0.8 at tt | CI 0075c59 (row at tt; ss_cold and ff_hot from the regulation run logs) | macro, core extracted |
+| start-up, EN to within 2 % of final | 5.26 (ff_hot) | 5.51 | 6.96 (ss_cold) | us | 25 at ss_cold | CI 0075c59 at ss_cold (the row); tt and ff_hot from CI 520156e (gear), the last run of the whole start-up there | macro, core extracted |
+| start-up overshoot above the final mean | 30.6 (tt) | 30.6 | 34.0 (ff_hot) | mV | none | CI 520156e, startup run logs (CI 0075c59 at ss_cold: 33.4) | macro, core extracted |
+| open-loop output minus 3.0 V, 50 uA into 10 pF (headroom bench, precharged) | 0.859 (ss_cold, mean - 3 sigma of 16 samples; mean 0.866, sigma 2.2 mV) | 1.348 (tt, nominal; CI 520156e) | | V | mean - 3 sigma >= 0.1 at ss_cold | CI 0075c59 (note 1) | macro, core extracted |
+| open-loop output, pump core alone, 50 uA | 3.745 (ss_cold) | 4.162 | 4.497 (ff_hot) | V | 3.1 | CI 0075c59, signoff/pump_core.toml | core extracted |
+| worst hv device voltage, start-up from 0 V | 2.42 (ss_cold) | 2.98 | 3.25 (ff_hot) | V | 3.3 | CI 0075c59 (tt and ff_hot: the first 2.5 us, where it peaks) | macro, core extracted |
+| worst hv device voltage, regulation | 2.10 (ss_cold) | 2.34 | 2.55 (ff_hot) | V | 3.3 | CI 0075c59 | macro, core extracted |
+| worst lv device voltage, regulation | 1.21 (ss_cold) | 1.30 | 1.40 (ff_hot) | V | 1.45 | CI 0075c59 | macro, core extracted |
+| boost rail VB, least under the pump's BST load | 1.961 (ss_cold) | 2.175 | 2.361 (ff_hot) | V | 1.9 | CI 0075c59 | boost + core extracted |
+| switch \|Vgs\| in conduction, S1 to S5, ss_cold, least over 16 mismatch samples | 1.580 (S2) | | 1.748 (S1) | V | 1.5 | CI 0075c59 (nominal sample, the rows' figures: 1.594 (S2) to 1.758 (S1)) | macro, core extracted |
+| clkgen conduction window | 11.87 (ss_cold: not met) | 17.19 | 19.14 (ff_hot) | ns | 12 (the plan's) | CI 0075c59 (CI 520156e read 12.15 at ss_cold at a loose tolerance, design notes, note 32) | schematic |
+| clkgen BST-to-PHI spacing, least | 1.65 (ff_hot) | 2.37 | 3.67 (ss_cold) | ns | 1.5 | CI 0075c59 | schematic |
+| comparator decision time, 1 mV | 2.52 (tt) | 2.52 | 3.49 (ff_hot) | ns | 10 | CI 0075c59 | schematic |
+| comparator kickback at FB and VREF | 0.0007 (tt) | 0.0007 | 0.015 (ff_hot) | mV | 1 | CI 0075c59 | schematic |
+| divider tap ratio error over the 16 codes, DC | 0.0018 (tt) | 0.0018 | 0.0057 (ff_hot) | % | 0.1 | CI 0075c59 | schematic |
+| divider step error, half a period after a VOUT step | -0.60 (ss_cold) | +0.41 | +0.41 (tt) | % | -3 to 3 | CI 0075c59 | schematic |
 
 Note 1: the headroom bench starts from nodes precharged near the open-loop output (design
 notes, note 30). VOUT still moves slowly in its window (vout_slope 0.095 V/us at ss_cold,
 0.075 V/us at tt, CI 520156e), so the figure is a slight lower bound. From 0 V, as in CI
 ff739db, the bench read 0.522 V at ss_cold before the output had settled.
 
-The corner summary of every row of CI 520156e, as tools/datasheet_plots.py writes it from
+The corner summary of every row of CI 0075c59, as tools/datasheet_plots.py writes it from
 values.csv, is in the appendix.
 
 ## Start-up
@@ -150,45 +151,46 @@ Procedure, once per part:
    refused (exit status 1).
 3. Lower EN, set the code on TRIM0..TRIM3, raise EN. The code is held while EN is high.
 
-Before and after, CI 520156e (trim bench, tools/trim_bench.py: the regulation deck at code 8
-at 1.2 V and 27 C, the procedure, the regulation deck at the chosen code at the point; macro,
-core extracted). The untrimmed output is measured at 1.2 V and 27 C, so it is the same for the
+Before and after, CI 0075c59 (trim bench, tools/trim_bench.py: the regulation bench's
+circuit at code 8 at 1.2 V and 27 C run for four whole limit cycles after settling, the
+procedure, the same at the chosen code at the point; where a run lost its count it ran as
+the 60-cycle regulation deck, design notes, note 35; macro, core extracted). The untrimmed output is measured at 1.2 V and 27 C, so it is the same for the
 four supply/temperature points of a corner; errors against 3.0 V.
 
 | point | untrimmed (V) | error before (%) | code | trimmed (V) | error after (%) |
 |---|---|---|---|---|---|
-| ff_hot_temp_0_vdd_1.08 | 2.9938 | -0.205 | 8 | 2.9931 | -0.228 |
-| ff_hot_temp_0_vdd_1.32 | 2.9938 | -0.205 | 8 | 3.0036 | +0.121 |
-| ff_hot_temp_100_vdd_1.08 | 2.9938 | -0.205 | 8 | 2.9928 | -0.238 |
-| ff_hot_temp_100_vdd_1.32 | 2.9938 | -0.205 | 8 | 3.0038 | +0.126 |
-| ss_cold_temp_0_vdd_1.08 | 3.0036 | +0.122 | 8 | 2.9975 | -0.083 |
-| ss_cold_temp_0_vdd_1.32 | 3.0036 | +0.122 | 8 | 3.0149 | +0.497 |
-| ss_cold_temp_100_vdd_1.08 | 3.0036 | +0.122 | 8 | 2.9973 | -0.090 |
-| ss_cold_temp_100_vdd_1.32 | 3.0036 | +0.122 | 8 | 3.0113 | +0.378 |
-| tt_sample_1 | 2.9851 | -0.497 | 8 | 2.9851 | -0.497 |
-| tt_sample_2 | 2.9941 | -0.197 | 8 | 2.9941 | -0.197 |
-| tt_sample_3 | 2.9729 | -0.904 | 9 | 3.0114 | +0.381 |
-| tt_sample_4 | 3.0079 | +0.262 | 8 | 3.0079 | +0.262 |
-| tt_sample_5 | 2.9879 | -0.403 | 8 | 2.9879 | -0.403 |
-| tt_sample_6 | 2.9773 | -0.756 | 9 | 3.0152 | +0.506 |
-| tt_sample_7 | 2.9718 | -0.941 | 9 | 3.0101 | +0.337 |
-| tt_sample_8 | 3.0060 | +0.200 | 8 | 3.0060 | +0.200 |
-| tt_temp_0_vdd_1.08 (trapezoidal retry) | 3.0000 | -0.001 | 8 | 2.9948 | -0.175 |
-| tt_temp_0_vdd_1.32 | 3.0000 | -0.001 | 8 | 3.0066 | +0.221 |
-| tt_temp_100_vdd_1.08 | 3.0000 | -0.001 | 8 | 2.9981 | -0.062 |
-| tt_temp_100_vdd_1.32 | 3.0000 | -0.001 | 8 | 3.0093 | +0.309 |
+| ff_hot_temp_0_vdd_1.08 | 2.9944 | -0.187 | 8 | 2.9923 | -0.256 |
+| ff_hot_temp_0_vdd_1.32 | 2.9944 | -0.187 | 8 | 3.0032 | +0.106 |
+| ff_hot_temp_100_vdd_1.08 | 2.9944 | -0.187 | 8 | 2.9932 | -0.226 |
+| ff_hot_temp_100_vdd_1.32 | 2.9944 | -0.187 | 8 | 3.0048 | +0.159 |
+| ss_cold_temp_0_vdd_1.08 | 3.0044 | +0.148 | 8 | 2.9998 | -0.007 |
+| ss_cold_temp_0_vdd_1.32 | 3.0044 | +0.148 | 8 | 3.0156 | +0.519 |
+| ss_cold_temp_100_vdd_1.08 | 3.0044 | +0.148 | 8 | 2.9993 | -0.022 |
+| ss_cold_temp_100_vdd_1.32 | 3.0044 | +0.148 | 8 | 3.0119 | +0.397 |
+| tt_sample_1 (60-cycle run after a lost count) | 2.9851 | -0.498 | 8 | 2.9851 | -0.498 |
+| tt_sample_2 | 2.9950 | -0.167 | 8 | 2.9950 | -0.167 |
+| tt_sample_3 | 2.9727 | -0.911 | 9 | 3.0115 | +0.385 |
+| tt_sample_4 (60-cycle run after a lost count) | 3.0078 | +0.261 | 8 | 3.0078 | +0.261 |
+| tt_sample_5 | 2.9871 | -0.431 | 8 | 2.9871 | -0.431 |
+| tt_sample_6 (60-cycle run after a lost count) | 2.9773 | -0.755 | 9 | 3.0162 | +0.540 |
+| tt_sample_7 | 2.9728 | -0.907 | 9 | 3.0112 | +0.374 |
+| tt_sample_8 | 3.0065 | +0.217 | 8 | 3.0065 | +0.217 |
+| tt_temp_0_vdd_1.08 | 2.9998 | -0.008 | 8 | 2.9943 | -0.190 |
+| tt_temp_0_vdd_1.32 | 2.9998 | -0.008 | 8 | 3.0072 | +0.240 |
+| tt_temp_100_vdd_1.08 | 2.9998 | -0.008 | 8 | 2.9988 | -0.039 |
+| tt_temp_100_vdd_1.32 (60-cycle run after a lost count) | 2.9998 | -0.008 | 8 | 3.0093 | +0.309 |
 
-In this run the untrimmed outputs of the samples lie within -0.94 % to +0.26 %, so the
+In this run the untrimmed outputs of the samples lie within -0.91 % to +0.26 %, so the
 procedure moved three of the eight samples (code 9) and left the rest at code 8: the error
 after trim is set by the half-step rounding (up to 0.625 %) and the drift over supply and
-temperature, -0.21 % to +0.38 % from the output at 1.2 V and 27 C (mostly with supply: low at 1.08 V, high at
-1.32 V). A part needing more than one step was not simulated.
+temperature, -0.18 % to +0.37 % from the output at 1.2 V and 27 C (mostly with supply: low at
+1.08 V, high at 1.32 V). A part needing more than one step was not simulated.
 
 ## Controller
 
 rtl/gaterail_ctrl.sv, synthesised by Yosys to 12 of the kit's cells (three flip-flops, four
 latches, the latch clock gate, gates and a tie cell) and simulated as their transistors in
-every macro bench. Checks (CI 520156e, benches logic and flow):
+every macro bench. Checks (CI 0075c59, benches logic and flow; the same figures in CI 520156e):
 - self-checking bench (benches/logic/ctrl_tb.sv, Icarus, around a behavioural pump and
   comparator, on the RTL and on the synthesised netlist): 0 failures. It sweeps EN's edges
   across a clock period, changes TRIM while running, checks every CLKG pulse is a whole clock
@@ -205,7 +207,7 @@ every macro bench. Checks (CI 520156e, benches logic and flow):
 
 Only the pump core is drawn (layout/pump_core.py, from the kit's PCells): 196.0 um x 233.8 um
 = 45,832 um2. DRC: no violation with the kit's deck (density and antenna rules not run); LVS:
-41 devices and 7 ports match (CI 520156e, signoff/pump_core.toml). The rest of the macro (clock
+41 devices and 7 ports match (CI 0075c59, signoff/pump_core.toml). The rest of the macro (clock
 buffer, controller, clkgen, boost, divider, comparator, VREF cap) is not drawn: the macro's
 area and pin placement are not known yet.
 
@@ -225,8 +227,11 @@ Figures below: **model**; the transistors' beside them are the macro (core extra
 open-loop deck (clkgen, boost and core extracted, 10 pF and 50 uA plus the divider's
 current).
 
-Run: CI 520156e (the model bench at each corner; macro and open-loop deck with the core
-extracted).
+Run: CI 520156e (the model bench at each corner, gear; macro and open-loop deck with the
+core extracted). In CI 0075c59 (trapezoidal integration) the row model_agreement read 0.097
+(tt: 38.05 against 37.95 %), 0.020 (ss_cold: 42.15 / 42.17 %) and 0.033 pp (ff_hot: 33.29 /
+33.26 %); open-loop output, model / transistors, 4.310 / 4.324, 3.849 / 3.843 and 4.684 /
+4.691 V; ripple 64.4 / 63.5, 52.0 / 66.7 and 64.2 / 72.2 mV.
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
@@ -288,21 +293,24 @@ ss_cold=DIR ff_hot=DIR` from the CI run's model folders (spec/model/CORNER/model
 
 ## Not met
 
-From signoff/pending, CI ff739db and CI 520156e:
-- Ripple stretch goal, 60 mV: not met at any corner. Best 63.5 mV (tt); 64.1 mV (ss_cold),
+From signoff/pending and CI 0075c59:
+- Ripple stretch goal, 60 mV: not met at any corner. Best 63.5 mV (tt); 66.7 mV (ss_cold),
   72.2 mV (ff_hot). The binding 120 mV row is met. Three attempts (design notes, note 29):
   with the storage caps at 0.7 C the schematic core gave 51.1 / 48.6 / 52.8 mV at some
   2 points of efficiency; not taken this round.
-- Simulation speed (design review DR16), 2 s a clock cycle (regulation) and 3 s (start-up):
-  not met. 6.1 s a cycle (regulation, tt) and 8.8 s (startup, tt) in CI 520156e; CI takes
-  75 minutes on eight cores.
-- The compact model's ripple runs 20 % (ss_cold) and 11 % (ff_hot) below the transistors'
-  (section Compact model); no row holds it.
+- Conduction window of 12 ns at ss_cold (the plan's, a project row): 11.87 ns (clkgen bench;
+  it had read 12.15 ns at a loose tolerance, design notes, note 32). The macro's rows at
+  ss_cold hold with it.
+- Simulation cost (design review DR16 to DR18): 21,473 s of transient analysis against
+  12,000 s and 56 minutes on eight cores against 30 in CI 0075c59; 5.2 s a clock cycle
+  (regulation, tt) against 2 s (README, section Simulation speed).
+- The compact model's ripple runs 22 % (ss_cold) and 11 % (ff_hot) below the transistors'
+  in CI 0075c59 (20 % and 11 % in CI 520156e; section Compact model); no row holds it.
 
-## Appendix: corner summary of CI 520156e
+## Appendix: corner summary of CI 0075c59
 
 Written by `python3 tools/datasheet_plots.py --values build/signoff/gaterail/spec/values.csv
---run "CI 520156e"` in the CI run's clone
+--run "CI 0075c59"` in the CI run's clone
 (least, typical and greatest of each row over its corners, points and samples; the value
 "schematic" in values.csv is signoff's label for the macro benches, see Runs). The open_loop
 row's two figures are mean - 3 sigma and mean + 3 sigma.
@@ -310,39 +318,43 @@ row's two figures are mean - 3 sigma and mean + 3 sigma.
 | row | min (where) | typ (tt) | max (where) | unit | figures |
 |---|---|---|---|---|---|
 | function_tt | 3 (tt) | 3 | 3 (tt) | V | 1 |
-| function | 2.997 (ss_cold) | 3 | 3.004 (ff_hot) | V | 3 |
-| vout_trimmed | 2.993 (ff_hot temp=100 vdd=1.08) | - | 3.015 (ss_cold temp=0 vdd=1.32) | V | 12 |
-| trim_mismatch | -0.4968 (tt sample 1) | - | 0.5059 (tt sample 6) | % | 8 |
-| open_loop | 0.8599 (ss_cold, 3sigma of 16 samples) | - | 0.8728 (ss_cold, 3sigma of 16 samples) | V | 2 |
-| startup | 6.917 (ss_cold) | - | 6.917 (ss_cold) | us | 1 |
-| ripple | 0.0635 (tt) | 0.0635 | 0.07219 (ff_hot) | V | 3 |
-| ripple_stretch | 0.0635 (tt) | 0.0635 | 0.07219 (ff_hot) | V | 3 |
-| efficiency | 33.38 (ff_hot) | 38.06 | 42.23 (ss_cold) | % | 3 |
-| efficiency_stretch | 38.06 (tt) | 38.06 | 38.06 (tt) | % | 1 |
-| supply_current | 0.3287 (tt) | 0.3287 | 0.3287 (tt) | mA | 1 |
-| model_agreement | 0.008654 (ff_hot) | 0.01804 | 0.05683 (ss_cold) | pp | 3 |
+| function | 3 (ss_cold) | 3 | 3.004 (ff_hot) | V | 3 |
+| vout_trimmed | 2.992 (ff_hot temp=0 vdd=1.08) | - | 3.016 (ss_cold temp=0 vdd=1.32) | V | 12 |
+| trim_mismatch | -0.4977 (tt sample 1) | - | 0.5404 (tt sample 6) | % | 8 |
+| open_loop | 0.859 (ss_cold, 3sigma of 16 samples) | - | 0.8721 (ss_cold, 3sigma of 16 samples) | V | 2 |
+| startup | 6.965 (ss_cold) | - | 6.965 (ss_cold) | us | 1 |
+| ripple | 0.06348 (tt) | 0.06348 | 0.07217 (ff_hot) | V | 3 |
+| ripple_stretch | 0.06348 (tt) | 0.06348 | 0.07217 (ff_hot) | V | 3 |
+| efficiency | 33.26 (ff_hot) | 37.95 | 42.17 (ss_cold) | % | 3 |
+| efficiency_stretch | 37.95 (tt) | 37.95 | 37.95 (tt) | % | 1 |
+| supply_current | 0.3297 (tt) | 0.3297 | 0.3297 (tt) | mA | 1 |
+| model_agreement | 0.01995 (ss_cold) | 0.09694 | 0.09694 (tt) | pp | 3 |
 | logic_bench | 0 (tt) | 0 | 0 (tt) |  | 1 |
 | logic_reset | 0 (tt) | 0 | 0 (tt) |  | 1 |
 | logic_setup_slack | 38.86 (tt) | 38.86 | 38.86 (tt) | ns | 1 |
 | logic_hold_slack | 0.129 (tt) | 0.129 | 0.129 (tt) | ns | 1 |
 | logic_route | 0 (tt) | 0 | 0 (tt) |  | 1 |
-| startup_hv_stress | 2.421 (ss_cold) | 2.982 | 3.249 (ff_hot) | V | 3 |
-| regulation_hv_stress | 2.105 (ss_cold) | 2.336 | 2.553 (ff_hot) | V | 3 |
-| regulation_lv_stress | 1.212 (ss_cold) | 1.304 | 1.396 (ff_hot) | V | 3 |
-| s1_conduction_vgs | 1.759 (ss_cold) | 1.974 | 1.974 (tt) | V | 2 |
-| clkgen_spacing | 1.643 (ff_hot) | 2.338 | 3.562 (ss_cold) | ns | 3 |
-| clkgen_window | 12.15 (ss_cold) | 17.28 | 19.23 (ff_hot) | ns | 3 |
+| startup_hv_stress | 2.42 (ss_cold) | - | 2.42 (ss_cold) | V | 1 |
+| startup_cut_hv_stress | 2.982 (tt) | 2.982 | 3.249 (ff_hot) | V | 2 |
+| startup_cut_peak_lead | 2.167 (tt) | 2.167 | 2.169 (ff_hot) | us | 2 |
+| startup_cut_boost_rail | 2.241 (tt) | 2.241 | 2.431 (ff_hot) | V | 2 |
+| startup_cut_vout | 1.442 (tt) | 1.442 | 1.473 (ff_hot) | V | 2 |
+| regulation_hv_stress | 2.105 (ss_cold) | 2.335 | 2.553 (ff_hot) | V | 3 |
+| regulation_lv_stress | 1.209 (ss_cold) | 1.305 | 1.396 (ff_hot) | V | 3 |
+| s1_conduction_vgs | 1.758 (ss_cold) | 1.973 | 1.973 (tt) | V | 2 |
+| clkgen_spacing | 1.646 (ff_hot) | 2.369 | 3.67 (ss_cold) | ns | 3 |
+| clkgen_window | 11.87 (ss_cold) | 17.19 | 19.14 (ff_hot) | ns | 3 |
 | clkgen_park | 1 (tt) | 1 | 1 (tt) |  | 3 |
 | comparator_correct | 1 (tt) | 1 | 1 (tt) |  | 3 |
-| comparator_decision | 2.43 (tt) | 2.43 | 3.386 (ff_hot) | ns | 3 |
-| comparator_kickback | 0.0006957 (tt) | 0.0006957 | 0.01546 (ff_hot) | mV | 3 |
+| comparator_decision | 2.519 (tt) | 2.519 | 3.495 (ff_hot) | ns | 3 |
+| comparator_kickback | 0.0006742 (tt) | 0.0006742 | 0.01527 (ff_hot) | mV | 3 |
 | divider_ratio | 0.001782 (tt) | 0.001782 | 0.00574 (ff_hot) | % | 3 |
 | divider_monotonic | 1 (tt) | 1 | 1 (tt) |  | 3 |
-| divider_step | -0.5935 (ss_cold) | 0.4116 | 0.4116 (tt) | % | 3 |
+| divider_step | -0.5965 (ss_cold) | 0.4096 | 0.4096 (tt) | % | 3 |
 | regulation_in_loop | 1 (tt) | 1 | 1 (tt) |  | 3 |
-| boost_rail | 1.96 (ss_cold) | 2.173 | 2.358 (ff_hot) | V | 3 |
-| switch_vgs_s1 | 1.759 (ss_cold) | - | 1.759 (ss_cold) | V | 1 |
+| boost_rail | 1.961 (ss_cold) | 2.175 | 2.361 (ff_hot) | V | 3 |
+| switch_vgs_s1 | 1.758 (ss_cold) | - | 1.758 (ss_cold) | V | 1 |
 | switch_vgs_s2 | 1.594 (ss_cold) | - | 1.594 (ss_cold) | V | 1 |
-| switch_vgs_s3 | 1.599 (ss_cold) | - | 1.599 (ss_cold) | V | 1 |
+| switch_vgs_s3 | 1.598 (ss_cold) | - | 1.598 (ss_cold) | V | 1 |
 | switch_vgs_s4 | 1.598 (ss_cold) | - | 1.598 (ss_cold) | V | 1 |
 | switch_vgs_s5 | 1.731 (ss_cold) | - | 1.731 (ss_cold) | V | 1 |
