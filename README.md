@@ -305,7 +305,9 @@ eight cores):
   (72.2 mV at ff_hot). Later commits change documents, this README and signoff/pending's own
   rows, let tools/cost_table.py read a deck that failed and ran again (its seconds count, its
   cycles do not; without it the tool refused this run's folder) and tools/datasheet_plots.py
-  name such a run in the trim table; their tests run, CI was not run again.
+  name such a run in the trim table, and one list of saved nodes serves the regulation, startup
+  and startup_cut decks (those three benches, run again with it at tt, tt and ss_cold, read
+  CI 0075c59's figures and iterations to the digit); their tests run, CI was not run again.
 The sign-off queues its runs in the order of the rows, the locked ones first (seen in the run
 folders' times of CI 1140dd0): the
 regulation runs, the trim runs, the headroom samples, then the start-up at ss_cold. On two
