@@ -12,13 +12,16 @@ trim run: the regulation bench's circuit, stopped on a count of resume edges
 * idd (mA) and efficiency (%) over that window.
 .include benches/macro_sources.inc
 .include benches/regulation_fixture.inc
-* the time as a voltage, for the run's stop conditions (count_run.inc)
+* the time as a voltage, and the count of resume edges after 0.525 us of
+* settling (benches/resume_count.inc), on which the run stops
 VTM tsec 0 pwl(0 0 1 1)
+.param t_from=0.525u
+.include benches/resume_count.inc
 * at most 80 clock cycles; time step up to 0.5 ns, as the regulation bench
 .tran 0.5n 4.025u 0 0.5n
 .control
-save v(vout) v(vdd) i(vdd) v(tsec) v(xdut.skip)
-let t_from = 0.525e-6
+save v(vout) v(vdd) i(vdd) v(tsec) v(xdut.skip) v(rcount)
+let t_from = @vtf[dc]
 let n_edges = 5
 let t_max = 4.025e-6
 .include benches/count_run.inc

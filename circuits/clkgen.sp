@@ -22,10 +22,13 @@
 * Gap and guard are counted from the PHI nodes themselves, so a lighter or
 * heavier pump load cannot make PHI1 and PHI2 overlap or drop BST before its PHI
 * is up. The spacings are shortest with the pump's real, light load (the top
-* plates float during every PHI edge): Dd, Df and Dg are sized for 1.5 ns or
-* more there at ff (0 to 100 C). The explicit delays are rppd + MIM RC, which
-* spread less over process and temperature than gate delays, so the sequence
-* stays below 12 ns at ss_cold with the heavy bench load.
+* plates float during every PHI edge): Df and Dg are sized for gap and guard
+* of 1.5 ns or more there at ff_hot (architecture, section Pump), and no
+* longer, since at ss_cold the same chain is 2.7 times slower and the
+* sequence takes from the conduction window (clkgen bench: gap and guard
+* 1.54 / 1.58 ns at ff_hot light; sequence 12.4 ns and window 12.6 ns at
+* ss_cold heavy). The explicit delays are rppd + MIM RC, which spread less
+* over process and temperature than gate delays.
 * BOOSTEN: a latch per side passes BOOSTEN only while that side is off, so a
 * BOOSTEN edge can only add or drop a whole BST window, never cut one short;
 * BOOSTEN also enters the NAND4 directly, so BOOSTEN low holds BL1 and BL2
@@ -78,19 +81,21 @@ XT1CP PHI1 g1p VDD VDD sg13_lv_pmos w=130u l=0.13u ng=26
 XT1CN PHI1 g1n VSS VSS sg13_lv_nmos w=50u l=0.13u ng=10
 * sense PHI1 low: trips near 0.4 VDD (strong N; weak long P keeps the
 * crossover current small on PHI1's slow edges) -> Df -> fb1 high until PHI1
-* is down; Df sets the gap: 1.6 ns at ff with the light load
+* is down; Df sets the gap: 1.54 ns at ff_hot with the light load, 4.2 ns at
+* ss_cold heavy (105 um gave 1.80 and 4.55 ns: the window was 11.87 ns)
 XS1LP sl1 PHI1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XS1LN sl1 PHI1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XRF1 sl1 rf1 VSS rppd w=0.5u l=105u
+XRF1 sl1 rf1 VSS rppd w=0.5u l=80u
 XCF1 rf1 VSS cap_cmim w=3u l=3u
 CPF1 rf1 VSS 0.5f $ estimated wire load
 XF1P fb1 rf1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XF1N fb1 rf1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * sense PHI1 high: trips near 0.56 VDD (strong P, weak long N) -> Dg -> hi1;
-* Dg sets the guard: 1.6 ns at ff with the light load
+* Dg sets the guard: 1.58 ns at ff_hot with the light load, 3.3 ns at
+* ss_cold heavy (100 um gave 1.79 and 3.67 ns)
 XS1HP sh1 PHI1 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XS1HN sh1 PHI1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XRG1 sh1 rg1 VSS rppd w=0.5u l=100u
+XRG1 sh1 rg1 VSS rppd w=0.5u l=75u
 XCG1 rg1 VSS cap_cmim w=3u l=3u
 CPG1 rg1 VSS 0.5f $ estimated wire load
 XG1P hi1 rg1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -152,14 +157,14 @@ XT2CP PHI2 g2p VDD VDD sg13_lv_pmos w=130u l=0.13u ng=26
 XT2CN PHI2 g2n VSS VSS sg13_lv_nmos w=50u l=0.13u ng=10
 XS2LP sl2 PHI2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XS2LN sl2 PHI2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XRF2 sl2 rf2 VSS rppd w=0.5u l=105u
+XRF2 sl2 rf2 VSS rppd w=0.5u l=80u
 XCF2 rf2 VSS cap_cmim w=3u l=3u
 CPF2 rf2 VSS 0.5f $ estimated wire load
 XF2P fb2 rf2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XF2N fb2 rf2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XS2HP sh2 PHI2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XS2HN sh2 PHI2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XRG2 sh2 rg2 VSS rppd w=0.5u l=100u
+XRG2 sh2 rg2 VSS rppd w=0.5u l=75u
 XCG2 rg2 VSS cap_cmim w=3u l=3u
 CPG2 rg2 VSS 0.5f $ estimated wire load
 XG2P hi2 rg2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u

@@ -463,10 +463,11 @@ def test_peak_time_without_stress_gives_no_figure(tmp_path):
 SKIP_TRAIN = "pulse(0 1.2 0.5u 1n 1n 0.2u 0.4u)"
 
 
-def run_count_run(tmp_path, skip=SKIP_TRAIN, n_edges=5):
+def run_count_run(tmp_path, skip=SKIP_TRAIN, n_edges=5, tran=".tran 5n 4u 0 5n"):
     return run_case(tmp_path, "count_run_known.sp", {
-        "COUNT_RUN_INC": ROOT / "benches" / "count_run.inc", "SKIP_WAVE": skip,
-        "N_EDGES": n_edges})
+        "COUNT_RUN_INC": ROOT / "benches" / "count_run.inc",
+        "RESUME_COUNT_INC": ROOT / "benches" / "resume_count.inc", "SKIP_WAVE": skip,
+        "N_EDGES": n_edges, "TRAN_LINE": tran})
 
 
 @pytest.mark.parametrize("n_edges, t_end", [(5, 2.7e-6), (2, 1.5e-6)])
@@ -476,6 +477,24 @@ def test_count_run_stops_at_the_nth_falling_edge_after_t_from(tmp_path, n_edges,
     out = run_count_run(tmp_path, n_edges=n_edges)
     assert figure(out, "n_seen") == n_edges
     assert figure(out, "t_end") == pytest.approx(t_end, abs=0.01e-6)
+
+
+def test_count_run_counts_sharp_edges_under_trapezoidal_integration(tmp_path):
+    # 50 ps edges and the benches' 0.5 ns step cap, trapezoidal integration:
+    # the counter's current must not ring through zero into extra counts
+    out = run_count_run(tmp_path, skip="pulse(0 1.2 0.5u 50p 50p 0.2u 0.4u)",
+                        tran=".option method=trap\n.tran 0.1n 4u 0 0.5n")
+    assert figure(out, "n_seen") == 5
+    assert figure(out, "t_end") == pytest.approx(2.7e-6, abs=0.01e-6)
+
+
+def test_count_run_counts_half_falls_as_half_an_edge(tmp_path):
+    # SKIP dips from 1.2 V to 0.6 V (runts) at 0.5, 0.9, ... 3.7 us: the
+    # eight after t_from are four whole falls, short of 4.5, so the run goes
+    # on to t_max with n_seen = 4 (not 8, as counting dips would give)
+    out = run_count_run(tmp_path, skip="pulse(1.2 0.6 0.5u 1n 1n 0.2u 0.4u)")
+    assert figure(out, "n_seen") == 4
+    assert figure(out, "t_end") == pytest.approx(4e-6, abs=1e-9)
 
 
 def test_count_run_without_skip_runs_to_t_max_and_counts_none(tmp_path):
