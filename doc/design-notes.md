@@ -673,3 +673,31 @@ name the run that made them; each says whether it is schematic or extracted.
   fallbacks = N (tests in tests/test_measures.py). A loop that does not regulate fails
   both. The failures are deterministic (fixed seeds): the same four runs fall back in each
   CI, at the cost of their broken part and a 60-cycle run each.
+
+### 36. The conduction window at ss_cold was 11.87 ns against 12 ns
+- Seen: the clkgen bench at reltol 1e-4 (note 32) read the conduction window at ss_cold as
+  11.87 ns against the plan's 12 ns (architecture, section Pump; row clkgen_window, on the
+  pending list since). Its heavy-load spacings there were BST-to-PHI 4.90 ns, gap 4.55 ns
+  and guard 3.67 ns: a sequence of 13.1 ns in the 25 ns half period.
+- Cause: the gap and guard delays (Df, Dg: rppd 105 um and 100 um with 13.5 fF of MIM)
+  were sized for 1.6 and 1.8 ns at ff_hot with the pump's light load, above the 1.5 ns the
+  plan asks, and the chain around them (PHI's sense inverters, the NOR, the PHI taper and
+  its 1.45 ns edges into 16.5 pF) is 2.0 to 2.7 times slower at ss_cold, so each tenth of a
+  ns of margin at ff_hot cost two to three at ss_cold.
+- Fix: Df 80 um and Dg 75 um (circuits/clkgen.sp). `signoff sim signoff/gaterail.toml
+  clkgen --corner C` at each corner, this round, old / new:
+
+  | corner | window t_win1 (ns) | least spacing, heavy (ns) | gap / guard, light (ns) | own current (uA) |
+  |---|---|---|---|---|
+  | tt | 17.4 (CI 0075c59) / 17.75 | 2.37 / 2.11 | 1.80 / 1.95 (new) | 28.0 / 27.3 |
+  | ss_cold | 11.87 / 12.58 | 3.67 / 3.32 | 3.36 / 2.96 | 22.7 / 22.6 |
+  | ff_hot | 19.14 / 19.60 | 1.65 / 1.65 | 1.80, 1.79 / 1.54, 1.58 | 36.9 / 37.5 |
+
+  The least heavy-load spacing at ff_hot is BST-to-PHI (1.65 ns, Dd, not changed); gap and
+  guard with the light load stay at 1.5 ns or more at ff_hot. A first try at Df 60 um gave
+  a window of 12.80 ns at ss_cold but a light-load gap of 1.36 ns at ff_hot, below the
+  plan's 1.5 ns, and was not kept. The crossings (doc/crossings.md) were not run again.
+- The macro, `signoff sim signoff/gaterail.toml regulation --corner C`, this round, against
+  the clean-clone CI run of 0075c59: at ss_cold 2.9973 V (2.9998), ripple 63.66 mV (66.7),
+  efficiency 42.27 % (42.17); at tt 2.9989 V (3.0000), ripple 64.33 mV (63.5), efficiency
+  38.01 % (37.95). The wider window moves more charge a cycle at ss_cold.
