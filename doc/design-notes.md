@@ -689,9 +689,12 @@ name the run that made them; each says whether it is schematic or extracted.
 
   | corner | window t_win1 (ns) | least spacing, heavy (ns) | gap / guard, light (ns) | own current (uA) |
   |---|---|---|---|---|
-  | tt | 17.4 (CI 0075c59) / 17.75 | 2.37 / 2.11 | 1.80 / 1.95 (new) | 28.0 / 27.3 |
-  | ss_cold | 11.87 / 12.58 | 3.67 / 3.32 | 3.36 / 2.96 | 22.7 / 22.6 |
+  | tt | 17.19 / 17.75 | 2.37 / 2.11 | 2.28, 2.21 / 1.97, 1.95 | 27.2 / 27.3 |
+  | ss_cold | 11.87 / 12.58 | 3.67 / 3.32 | 3.36, 3.36 / 2.96, 3.00 | 22.7 / 22.6 |
   | ff_hot | 19.14 / 19.60 | 1.65 / 1.65 | 1.80, 1.79 / 1.54, 1.58 | 36.9 / 37.5 |
+
+  (old: the clean-clone CI run of 0075c59; the light-load gap and guard are those of the
+  rising CLKG edge.)
 
   The least heavy-load spacing at ff_hot is BST-to-PHI (1.65 ns, Dd, not changed); gap and
   guard with the light load stay at 1.5 ns or more at ff_hot. A first try at Df 60 um gave
