@@ -704,3 +704,35 @@ name the run that made them; each says whether it is schematic or extracted.
   the clean-clone CI run of 0075c59: at ss_cold 2.9973 V (2.9998), ripple 63.66 mV (66.7),
   efficiency 42.27 % (42.17); at tt 2.9989 V (3.0000), ripple 64.33 mV (63.5), efficiency
   38.01 % (37.95). The wider window moves more charge a cycle at ss_cold.
+
+### 37. A count run with one stop, and the trim point that still falls back
+- Seen: the four count runs of note 35 each fell back to the 60-cycle deck in every CI, at
+  the cost of their broken part and a 60-cycle run each: 3,442 s of the 10,254 s of trim
+  in the clean-clone CI run of 0075c59 (samples 1, 4 and 6 at tt, and tt at 1.32 V,
+  100 C), against about 450 s for a point that does not fall back.
+- Fix: the run stops once, with no resume. An in-deck counter (benches/resume_count.inc,
+  a measurement that loads no node of the macro: a copy of SKIP, a 1 ns RC whose current
+  is SKIP's slope, and a behavioural source that integrates the falling part from t_from
+  on into 1 F) rises by one for each whole fall of SKIP, and the deck's only `stop when`
+  waits for it to pass n_edges - 0.5 (benches/count_run.inc). The RC's time constant lies
+  above half the largest step, so trapezoidal integration cannot ring its current through
+  zero into extra counts. Known-answer tests (tests/test_measures.py): the nth fall after
+  t_from at 5 ns and at 0.5 ns steps with 50 ps edges under trapezoidal integration, no
+  SKIP, too few edges, and runts from 1.2 V to 0.6 V that count half an edge each.
+- Run (`signoff sim signoff/gaterail.toml trim --corner tt --samples 6`, this round, tree
+  of a54eb1d, with the gap and guard of note 36): samples 1 to 6 and the four tt points
+  stopped on their fifth edge after 36 to 44 clock cycles, samples 1, 4 and 6 with no
+  fallback; vout_mean within 3.011 V and 2.985 V. The trimmed run at tt, 1.32 V, 100 C
+  still fell back: it stopped on "timestep too small" at 0.325 us, node vref, at a CLK
+  rising edge and before the count starts, so no stop or resume was involved. The cause
+  that note 35 gave (a resume from inside a Newton iteration) is then not the cause of
+  that run's failure; in the three samples it may have been, and they no longer fail.
+- Tried for that point, a copy of its deck run alone (tree of a54eb1d, this round):
+  trapezoidal integration with xmu = 0.49 (2 % backward Euler) got past 0.325 us and then
+  stopped at 1.879 us, node ck (the CLK pin: 200 Ohm and 50 fF into the kit's buffer),
+  with three of five edges seen; gear ran the first 0.45 us. xmu = 0.49 moved the
+  regulation bench's figures at tt and ff_hot by 0.0 mV, 0.005 % of ripple and 0.03
+  points of efficiency and its Newton iterations by -0.4 %, and the five block benches at
+  ss_cold by 0.02 ns at most: no gain in time and no cure, so it was not taken. The point
+  keeps its fallback (fallbacks = 1, and its cost in the cost table), and the cause of the
+  time step's collapse at the macro's input pins is not known yet.
