@@ -707,7 +707,7 @@ name the run that made them; each says whether it is schematic or extracted.
 
 ### 37. A count run with one stop, and the trim point that still falls back
 - Seen: the four count runs of note 35 each fell back to the 60-cycle deck in every CI, at
-  the cost of their broken part and a 60-cycle run each: 3,442 s of the 10,254 s of trim
+  the cost of their broken part and a 60-cycle run each: 3,443 s of the 10,254 s of trim
   in the clean-clone CI run of 0075c59 (samples 1, 4 and 6 at tt, and tt at 1.32 V,
   100 C), against about 450 s for a point that does not fall back.
 - Fix: the run stops once, with no resume. An in-deck counter (benches/resume_count.inc,
@@ -722,7 +722,7 @@ name the run that made them; each says whether it is schematic or extracted.
 - Run (`signoff sim signoff/gaterail.toml trim --corner tt --samples 6`, this round, tree
   of a54eb1d, with the gap and guard of note 36): samples 1 to 6 and the four tt points
   stopped on their fifth edge after 36 to 44 clock cycles, samples 1, 4 and 6 with no
-  fallback; vout_mean within 3.011 V and 2.985 V. The trimmed run at tt, 1.32 V, 100 C
+  fallback; vout_mean between 2.985 V and 3.011 V. The trimmed run at tt, 1.32 V, 100 C
   still fell back: it stopped on "timestep too small" at 0.325 us, node vref, at a CLK
   rising edge and before the count starts, so no stop or resume was involved. The cause
   that note 35 gave (a resume from inside a Newton iteration) is then not the cause of
