@@ -6,36 +6,36 @@ schematics) at the corners of signoff/crossings/gaterail.toml; not run in CI.
 
 | bench | corner | row | limit | figure | meets |
 |---|---|---|---|---|---|
-| clkgen | x_ss_cold_bcs | clkgen_spacing | min 1.5 | 3.237 | yes |
-| clkgen | x_ss_cold_bcs | clkgen_window | min 12 | 13.54 | yes |
+| clkgen | x_ss_cold_bcs | clkgen_spacing | min 1.5 | 3.011 | yes |
+| clkgen | x_ss_cold_bcs | clkgen_window | min 12 | 13.87 | yes |
 | clkgen | x_ss_cold_bcs | clkgen_park | min 1 | 1 | yes |
-| clkgen | x_ff_hot_low | clkgen_spacing | min 1.5 | 2.351 | yes |
-| clkgen | x_ff_hot_low | clkgen_window | min 12 | 17.46 | yes |
+| clkgen | x_ff_hot_low | clkgen_spacing | min 1.5 | 2.179 | yes |
+| clkgen | x_ff_hot_low | clkgen_window | min 12 | 17.83 | yes |
 | clkgen | x_ff_hot_low | clkgen_park | min 1 | 1 | yes |
-| clkgen | x_ff_hot_wcs | clkgen_spacing | min 1.5 | 1.836 | yes |
-| clkgen | x_ff_hot_wcs | clkgen_window | min 12 | 18.32 | yes |
+| clkgen | x_ff_hot_wcs | clkgen_spacing | min 1.5 | 1.846 | yes |
+| clkgen | x_ff_hot_wcs | clkgen_window | min 12 | 18.83 | yes |
 | clkgen | x_ff_hot_wcs | clkgen_park | min 1 | 1 | yes |
-| boost | x_ss_cold_bcs | boost_rail | min 1.9 | 1.94 | yes |
-| boost | x_ff_hot_low | boost_rail | min 1.9 | 1.94 | yes |
-| boost | x_ff_hot_wcs | boost_rail | min 1.9 | 2.383 | yes |
-| pump | x_ss_cold_bcs | core_open_loop | min 3.1 | 3.491 | yes |
-| pump | x_ff_hot_low | core_open_loop | min 3.1 | 3.472 | yes |
-| pump | x_ff_hot_wcs | core_open_loop | min 3.1 | 4.786 | yes |
+| boost | x_ss_cold_bcs | boost_rail | min 1.9 | 1.942 | yes |
+| boost | x_ff_hot_low | boost_rail | min 1.9 | 1.942 | yes |
+| boost | x_ff_hot_wcs | boost_rail | min 1.9 | 2.385 | yes |
+| pump | x_ss_cold_bcs | core_open_loop | min 3.1 | 3.489 | yes |
+| pump | x_ff_hot_low | core_open_loop | min 3.1 | 3.471 | yes |
+| pump | x_ff_hot_wcs | core_open_loop | min 3.1 | 4.787 | yes |
 | comparator | x_ss_cold_bcs | comparator_correct | min 1 | 1 | yes |
-| comparator | x_ss_cold_bcs | comparator_decision | max 10 | 3.37 | yes |
-| comparator | x_ss_cold_bcs | comparator_kickback | max 1 | 0.0007836 | yes |
+| comparator | x_ss_cold_bcs | comparator_decision | max 10 | 3.399 | yes |
+| comparator | x_ss_cold_bcs | comparator_kickback | max 1 | 0.0007816 | yes |
 | comparator | x_ff_hot_low | comparator_correct | min 1 | 1 | yes |
-| comparator | x_ff_hot_low | comparator_decision | max 10 | 3.858 | yes |
-| comparator | x_ff_hot_low | comparator_kickback | max 1 | 0.004809 | yes |
+| comparator | x_ff_hot_low | comparator_decision | max 10 | 3.932 | yes |
+| comparator | x_ff_hot_low | comparator_kickback | max 1 | 0.005353 | yes |
 | comparator | x_ff_hot_wcs | comparator_correct | min 1 | 1 | yes |
-| comparator | x_ff_hot_wcs | comparator_decision | max 10 | 3.189 | yes |
-| comparator | x_ff_hot_wcs | comparator_kickback | max 1 | 0.03257 | yes |
+| comparator | x_ff_hot_wcs | comparator_decision | max 10 | 3.289 | yes |
+| comparator | x_ff_hot_wcs | comparator_kickback | max 1 | 0.03109 | yes |
 | divider | x_ss_cold_bcs | divider_ratio | max 0.1 | 0.0101 | yes |
 | divider | x_ss_cold_bcs | divider_monotonic | min 1 | 1 | yes |
-| divider | x_ss_cold_bcs | divider_step | min -3 max 3 | -0.197 | yes |
+| divider | x_ss_cold_bcs | divider_step | min -3 max 3 | -0.1991 | yes |
 | divider | x_ff_hot_low | divider_ratio | max 0.1 | 0.007782 | yes |
 | divider | x_ff_hot_low | divider_monotonic | min 1 | 1 | yes |
-| divider | x_ff_hot_low | divider_step | min -3 max 3 | 0.3784 | yes |
+| divider | x_ff_hot_low | divider_step | min -3 max 3 | 0.3774 | yes |
 | divider | x_ff_hot_wcs | divider_ratio | max 0.1 | 0.01818 | yes |
 | divider | x_ff_hot_wcs | divider_monotonic | min 1 | 1 | yes |
-| divider | x_ff_hot_wcs | divider_step | min -3 max 3 | 0.2254 | yes |
+| divider | x_ff_hot_wcs | divider_step | min -3 max 3 | 0.2235 | yes |

@@ -699,7 +699,10 @@ name the run that made them; each says whether it is schematic or extracted.
   The least heavy-load spacing at ff_hot is BST-to-PHI (1.65 ns, Dd, not changed); gap and
   guard with the light load stay at 1.5 ns or more at ff_hot. A first try at Df 60 um gave
   a window of 12.80 ns at ss_cold but a light-load gap of 1.36 ns at ff_hot, below the
-  plan's 1.5 ns, and was not kept. The crossings (doc/crossings.md) were not run again.
+  plan's 1.5 ns, and was not kept. The crossings (`make crossings`, doc/crossings.md, tree
+  of the commit that recorded them, this round; every block deck at reltol 1e-4 now):
+  every row met; window 13.87 / 17.83 / 18.83 ns and least spacing 3.01 / 2.18 / 1.85 ns
+  at x_ss_cold_bcs / x_ff_hot_low / x_ff_hot_wcs.
 - The macro, `signoff sim signoff/gaterail.toml regulation --corner C`, this round, against
   the clean-clone CI run of 0075c59: at ss_cold 2.9973 V (2.9998), ripple 63.66 mV (66.7),
   efficiency 42.27 % (42.17); at tt 2.9989 V (3.0000), ripple 64.33 mV (63.5), efficiency
