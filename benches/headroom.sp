@@ -1,14 +1,19 @@
 headroom: open-loop output at 50 uA into 10 pF, skipping held off
 * VREF is held at 1.2 V, above any FB, so the comparator never skips; the
 * decap is replaced by 10 pF (specification, section The product). Prints
-* vout_margin = mean VOUT - 3.0 V over 10 whole cycles after 1.5 us, and each
-* switch's |Vgs| (V) averaged over its conduction window (its BST low),
-* design review DR1. vout_slope (V/us) shows that VOUT has settled in the
-* window: the mean of its second half less that of its first half, over the
-* 0.25 us between their centres (a few mV/us at most when settled). The nodes
-* start precharged near the open-loop output (benches/precharge_open.inc):
-* from 0 V the output was still rising at 0.5 to 0.7 V/us in the window, so
-* the figure was a lower bound of the open-loop output (design notes, note 30).
+* vout_margin = mean VOUT - 3.0 V over the 4 whole clock cycles from 0.925 to
+* 1.125 us, and each switch's |Vgs| (V) averaged over its conduction window
+* (its BST low), design review DR1. vout_slope (V/us) shows that VOUT has
+* settled in the window: the mean of its second half less that of its first
+* half, over the 0.1 us between their centres (a few mV/us at most when
+* settled). The nodes start at levels that put the run on its settled cycle
+* (benches/precharge_open.inc). Length: against runs of 6.025 us (figures
+* over their last 0.5 us; tt, ss_cold and two samples at ss_cold) this window
+* reads vout_margin within 0.5 mV, each |Vgs| within 4.5 mV and the stress
+* within 1 mV; ss_cold sets it, where the boost rail and the |Vgs| with it
+* settle by about cycle 18 (design notes, note 36). The 40-cycle run from the
+* old start read the output 40 to 52 mV low, VOUT still rising at 0.08 to
+* 0.1 V/us.
 .include benches/macro_sources.inc
 * reltol 1e-4: at the default 1e-3 this bench stopped on "timestep too small"
 * (design notes, note 17)
@@ -22,9 +27,9 @@ VT3 t3_s 0 {vdd}
 CL vout 0 10p
 IL vout 0 50u
 .include benches/precharge_open.inc
-* 40 clock cycles; time step up to 0.5 ns, half a clock edge; between edges the
-* step follows the integration's truncation error (method gear)
-.tran 0.1n 2.025u 0 0.5n
+* 22 clock cycles; time step up to 0.5 ns, half a clock edge; between edges the
+* step follows the integration's truncation error
+.tran 0.1n 1.125u 0 0.5n
 .control
 save v(vout) v(vdd) v(xdut.bst1) v(xdut.bst2) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xdut.xpc.n3) v(xdut.xpc.n4)
 + v(xdut.xpc.g1) v(xdut.xpc.g2) v(xdut.xpc.g3) v(xdut.xpc.g4) v(xdut.xpc.g5)
@@ -39,10 +44,10 @@ save v(vout) v(vdd) v(xdut.bst1) v(xdut.bst2) v(xdut.xpc.n1) v(xdut.xpc.n2) v(xd
 + v(xdut.xdv.m0_4) v(xdut.xdv.m0_5) v(xdut.xdv.m0_6) v(xdut.xdv.m0_7) v(xdut.xdv.m1_0)
 + v(xdut.xdv.m1_1) v(xdut.xdv.m1_2) v(xdut.xdv.m1_3) v(xdut.xdv.m2_0) v(xdut.xdv.m2_1)
 run
-let cycles = 40
+let cycles = 22
 .include benches/profile.inc
-let tm0 = 1.525e-6
-let tm1 = 2.025e-6
+let tm0 = 0.925e-6
+let tm1 = 1.125e-6
 meas tran vmean avg v(vout) from=$&tm0 to=$&tm1
 let vout_margin = vmean - 3.0
 print vout_margin
