@@ -673,3 +673,71 @@ name the run that made them; each says whether it is schematic or extracted.
   fallbacks = N (tests in tests/test_measures.py). A loop that does not regulate fails
   both. The failures are deterministic (fixed seeds): the same four runs fall back in each
   CI, at the cost of their broken part and a 60-cycle run each.
+
+### 36. The headroom bench's open-loop output had not settled in 40 cycles
+- Seen: the headroom bench's VOUT still rose in its window (vout_slope 0.095 V/us at
+  ss_cold and 0.075 V/us at tt in CI 520156e, datasheet note 1), and its 17 runs of 40
+  cycles took 5,690 s of transient analysis in CI 0075c59, 27 % of that CI's (README,
+  section Simulation speed). The same deck run to 6.025 us, figures over its last 0.5 us
+  (`signoff sim` with a scratch copy of benches/headroom.sp, .tran and window moved and a
+  line that writes the waveforms, not committed; nominal samples, tree of a718eef; 120
+  cycles, 885 s and 876 s of transient analysis): vout_margin 1.3886 V at tt and 0.9181 V
+  at ss_cold, VOUT moving -0.08 and -0.01 mV/us, against 1.348 V (CI 520156e) and 0.866 V
+  (mean of the 16 samples, CI 0075c59) from 40 cycles: the bench read the open-loop output
+  40 to 52 mV low.
+  |Vgs| of S1 to S5 1.9667, 1.7896, 1.8022, 1.7917, 1.8411 V (tt) and 1.7513, 1.5975,
+  1.6014, 1.5994, 1.7276 V (ss_cold); hv_vmax 2.2954 / 2.0721 V, lv_vmax 1.3038 /
+  1.2025 V. Settled means (last 10 cycles, tt / ss_cold, V): VOUT 4.389 / 3.918, N1 1.535 /
+  1.348, N2 2.357 / 2.090, N3 3.162 / 2.814, N4 3.988 / 3.555, W1..W5 1.650, 2.455, 3.260,
+  4.085, 4.450 / 1.530, 2.254, 2.977, 3.718, 4.034, G1..G5 0.859, 1.789, 2.579, 3.419,
+  3.726 / 0.934, 1.786, 2.495, 3.250, 3.458, VB 2.228 / 1.999.
+- Cause: not mainly the stage levels of the old start. The pump is parked for the first
+  0.23 us (EN at 100 ns, BOOSTEN two clocks later) while the 50 uA drains the 10 pF by
+  1.1 V, and then the boost rail climbs from VDD over some 5 cycles at tt and 20 at
+  ss_cold. The charge lost sits in the ladder's slowest mode: from cycle 16 on, the cycle
+  means of the long runs follow one exponential to within 0.5 mV, time constant 10.6
+  cycles (tt) and 10.7 (ss_cold), 0.71 V and 0.88 V at VOUT at the first transfer, so
+  from that start VOUT comes within 1 mV only after some 75 cycles. A second fault
+  showed in the mismatch samples at ss_cold: clkgen's BOOSTEN latch of side 2 holds while
+  side 2 is on (the parked state), and the operating point left it at mid-rail (0.53 to
+  0.55 V, nominal and sample 2; cleared in sample 1 and at tt); it fell either way in the
+  run, and where it fell high the start had an extra S1, S3, S5 window with VB at VDD,
+  which moved the slow mode's amplitude by about 26 mV at VOUT (nominal, ss_cold). With
+  levels fitted to the nominal run, where it fell high, sample 1 read 6.7 mV above its
+  6.025 us figure after 22 cycles and sample 2 0.1 mV below.
+- Fix: benches/precharge_open.inc starts each node where that mode is cancelled (the old
+  start plus the mode's amplitude at the first transfer, fitted to the long runs, then
+  corrected from 36-cycle runs of the new start: once at tt, three times at ss_cold),
+  linear in VDD through the two corners, and starts the side-2 latch cleared (EN2 low). The
+  bench runs 22 cycles and reads its figures over the 4 whole cycles 0.925 to 1.125 us:
+  ss_cold sets the length, where the |Vgs| follow the boost rail to about cycle 18.
+- Short run against the 6.025 us runs (`signoff sim signoff/gaterail.toml headroom`,
+  this round: tt with `--samples 0` on the tree of dbea789, ss_cold with `--samples 2` on
+  the same deck before its commit, whose later edits are comments; the samples' long runs
+  are their run.sp to 6.025 us, by hand):
+
+  | run | vout_margin, short - long | \|Vgs\| S1..S5, short - long | hv, lv | vout_slope |
+  |---|---|---|---|---|
+  | tt | 1.3885 V, -0.10 mV | +0.08 to +0.30 mV | -0.01, -0.33 mV | 0.7 mV/us |
+  | ss_cold | 0.9181 V, -0.03 mV | -3.9 to -4.4 mV | -0.07, +1.0 mV | 2.9 mV/us |
+  | ss_cold sample 1 | 0.9177 V, +0.50 mV | -3.0 to -3.9 mV | -0.15, +0.06 mV | 1.3 mV/us |
+  | ss_cold sample 2 | 0.9182 V, -0.30 mV | -3.5 to -3.8 mV | -0.06, -0.06 mV | 5.8 mV/us |
+
+  The |Vgs| at ss_cold read about 4 mV low: the boost rail's tail (1.2 mV low at cycle
+  22). Not run: the other 14 samples, ff_hot (the include's levels are an extrapolation
+  there; the headroom rows are at tt and ss_cold).
+- Cost, each run, this machine while shared: 22 cycles, 2,670 to 2,690 Newton iterations
+  and 477 to 495 time points a cycle, 142 to 153 s of transient analysis; the 40-cycle
+  deck in CI 0075c59 took 2,810 to 2,890 iterations a cycle and 296 to 357 s. For the 17
+  runs of a CI about 2,500 s in place of 5,690 s (an estimate from these runs, not a CI).
+- The model bench's open-loop run (benches/model/open_loop.sp) had the same fault: VOUT
+  started at the model's vpre and the stages at the regulation bench's levels, and the mean
+  over 1 to 2 us of its 40 cycles (`signoff sim signoff/gaterail.toml model`, each corner,
+  tree of a718eef, the ff_hot run stopped by hand after its open-loop deck: 4.3241 / 3.8433 / 4.6907 V at tt / ss_cold / ff_hot) lay 60 / 69 / 75 mV
+  below the same deck run to 6 us (by hand, mean over 5 to 6 us: 4.3843 / 3.9122 /
+  4.7659 V, VOUT moving 0.06 to 0.09 mV/us). It now starts where it lands on its settled
+  cycle (the levels at the three corners, a quadratic in VDD through them) and runs 30
+  cycles, the mean over 1 to 1.5 us: 4.3844 / 3.9117 / 4.7657 V, +0.12 / -0.57 / -0.17 mV
+  from the 6 us runs (the committed deck with a line that writes its waveforms, by hand,
+  headers and cells of those model runs). Cost a corner: 2,850 Newton iterations a cycle
+  as before, 78 s of transient analysis in place of 104 to 108 s.
