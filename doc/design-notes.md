@@ -738,6 +738,9 @@ name the run that made them; each says whether it is schematic or extracted.
   4.7659 V, VOUT moving 0.06 to 0.09 mV/us). It now starts where it lands on its settled
   cycle (the levels at the three corners, a quadratic in VDD through them) and runs 30
   cycles, the mean over 1 to 1.5 us: 4.3844 / 3.9117 / 4.7657 V, +0.12 / -0.57 / -0.17 mV
-  from the 6 us runs (the committed deck with a line that writes its waveforms, by hand,
-  headers and cells of those model runs). Cost a corner: 2,850 Newton iterations a cycle
-  as before, 78 s of transient analysis in place of 104 to 108 s.
+  from the 6 us runs (`signoff sim signoff/gaterail.toml model`, each corner, tree of
+  c3144f8, this round; the same figures as the deck's runs by hand before its commit).
+  Row model_agreement met there: 0.097 / 0.020 / 0.033 points. The model's own figure
+  (vout_ol_model 4.310 / 3.849 / 4.684 V) now lies 74 / 62 / 82 mV below the transistors'.
+  Cost a corner: 85,000 Newton iterations (2,850 a cycle, as before), 78 to 80 s of
+  transient analysis in place of 103 to 108 s.
