@@ -1,13 +1,16 @@
 startup: whole macro from EN rising, VOUT discharged, 50 uA into 200 pF
 * Every node starts at 0 V (uic). EN rises at 100 ns. The run may last 28 us
-* (560 clock cycles): the 25 us limit from EN plus a final window of 2 us
-* and a margin. It ends 3 us after the comparator first skips a cycle (past
-* 0.5 us): 1 us for the loop's first limit cycles and the 2 us final window
-* (benches/settle_run.inc); an output that never regulates runs the whole
-* 28 us. t_settle (us) is the last time, counted from EN rising, at which
-* VOUT is outside 2 % of the regulated output, the mean over the final
-* window, which counts only when the comparator skips cycles in it; settled
-* is 1 only if so and VOUT stays in the band over the whole final window;
+* (560 clock cycles): the 25 us limit from EN plus a final window of 1 us
+* and a margin. It ends 2 us after the comparator first skips a cycle (past
+* 0.5 us): 1 us for the loop's first limit cycles and the 1 us final window,
+* 20 clock cycles or some four limit cycles (benches/settle_run.inc; with 3 us
+* and a 2 us window the same run at ss_cold read t_settle 0.0002 us and the
+* regulated mean 0.6 mV apart, design notes, note 39); an output that
+* never regulates runs the whole 28 us. t_settle (us) is the last time,
+* counted from EN rising, at which VOUT is outside 2 % of the regulated
+* output, the mean over the final window, which counts only when the
+* comparator skips cycles in it; settled is 1 only if so and VOUT stays in
+* the band over the whole final window;
 * else t_settle is 28 us, a failing figure, also for a run ended early
 * (benches/settle.inc). Also prints the overshoot above the regulated mean
 * (V) and the worst hv and lv device voltages over the whole start-up
@@ -25,13 +28,13 @@ startup: whole macro from EN rising, VOUT discharged, 50 uA into 200 pF
 save v(tsec)
 .include benches/macro_saves.inc
 let t_arm = 0.5e-6
-let t_after = 3e-6
+let t_after = 2e-6
 let t_max = 28e-6
 .include benches/settle_run.inc
 let cycles = t_end/50e-9
 .include benches/profile.inc
 let t_en = 100e-9
-let t_fin = 2e-6
+let t_fin = 1e-6
 .include benches/settle.inc
 let tm0 = t_en
 let tm1 = t_end

@@ -39,9 +39,11 @@ def test_ready_known():
 
 
 def test_startup_not_settled_fails():
-    # the same ramp stretched so that VOUT is still outside the band in the final window
+    # the same ramp with a 10 % drop halfway through the final window, so that
+    # VOUT is still outside the band in it
     w = startup_case("datasheet_startup_known")
-    vout = [v * 0.9 if t > 3.5e-6 else v for t, v in zip(w["time"], w["vout"])]
+    t_drop = w["time"][-1] - 0.5 * dp.T_FIN
+    vout = [v * 0.9 if t > t_drop else v for t, v in zip(w["time"], w["vout"])]
     with pytest.raises(dp.DatasheetError, match="not settled"):
         dp.startup_time(w["time"], vout, w["skip"], 1.2)
 

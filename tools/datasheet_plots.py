@@ -41,7 +41,7 @@ from pathlib import Path
 
 V_TARGET = 3.0  # V, the rail
 T_EN = 100e-9  # s, EN rises at 100 ns in the startup deck (VEN's pwl)
-T_FIN = 2e-6  # s, the startup deck's final window (benches/settle.inc)
+T_FIN = 1e-6  # s, the startup deck's final window (benches/startup.sp, t_fin)
 BAND = 0.02  # the start-up band, 2 % of the final value
 LIMIT_CYCLES = 4  # limit cycles shown in the regulation plot
 STARTUP_FILE = "datasheet_startup.txt"

@@ -810,3 +810,21 @@ name the run that made them; each says whether it is schematic or extracted.
   (vout_ol_model 4.310 / 3.849 / 4.684 V) now lies 74 / 62 / 82 mV below the transistors'.
   Cost a corner: 85,000 Newton iterations (2,850 a cycle, as before), 78 to 80 s of
   transient analysis in place of 103 to 108 s.
+
+### 39. The start-up run's last second microsecond
+- Seen: the startup bench at ss_cold, the longest run of CI and its last to end (1,492 s
+  of transient analysis in CI 0075c59, README, section Simulation speed), ran 3 us past
+  the comparator's first skip: 1 us for the loop's first limit cycles and a final window
+  of 2 us for the regulated mean, against which t_settle is read.
+- Lever (architecture, section Simulation cost): 2 us past the first skip with a final
+  window of 1 us (20 clock cycles, some four limit cycles). Held against the whole run:
+  `signoff sim signoff/gaterail.toml startup --corner ss_cold`, this round, the tree of
+  f6f3be4 (note 36's clkgen) with lines added to the deck that judge the same waveform a
+  second time as if the run had ended 2 us after the first skip (not committed): t_settle
+  6.8144 us (3 us, 2 us window) against 6.8146 us (2 us, 1 us window), 0.003 %; the
+  regulated mean 2.9989 / 2.9995 V, the overshoot 31.14 / 30.53 mV, settled 1 in both.
+  The stress figures are maxima over the whole run and peak in its first microsecond
+  (hv_vmax 2.4424 V, lv_vmax 1.2171 V). The run ended at 10.18 us; it now ends at about
+  9.18 us, 20 clock cycles (about 145 s) less. Taken: benches/startup.sp (t_after 2 us,
+  t_fin 1 us) and tools/datasheet_plots.py's T_FIN, whose not-settled test now drops VOUT
+  inside the shorter window.
