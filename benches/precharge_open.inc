@@ -33,11 +33,19 @@
 * operating point it sat at mid-rail at ss_cold (0.53 V) and fell either way
 * in the run; where it fell high, the start had an extra S1, S3, S5 window
 * with VB still at VDD, which moved the slow mode by about 26 mV at VOUT.
-.param pvout={1.3633+3.0425*vdd}
-.param pn1={0.2888+1.0142*vdd}
-.param pn2={0.7111+1.6908*vdd}
-.param pn3={1.0323+1.9058*vdd}
-.param pn4={1.2912+2.7358*vdd}
+* dpo: a correction for clkgen's shorter gap and guard (design notes, note
+* 36), which lifted the settled open-loop output by 11.6 mV (tt) and 13.3 mV
+* (ss_cold) against the 6.025 us runs above: from the levels above the
+* 22-cycle run then read 4.3 and 3.3 mV below 60-cycle runs. Each level moves
+* by dpo times its node's share of VOUT's rise over VDD in the settled means
+* above (0.10, 0.36, 0.61, 0.87); dpo 13.3 mV at ss_cold, and 19.2 mV at tt
+* after a first try of 11.6 mV left 1.7 mV there (design notes, note 40)
+.param dpo={0.0133+0.04917*(vdd-1.08)}
+.param pvout={1.3633+3.0425*vdd+dpo}
+.param pn1={0.2888+1.0142*vdd+0.10*dpo}
+.param pn2={0.7111+1.6908*vdd+0.36*dpo}
+.param pn3={1.0323+1.9058*vdd+0.61*dpo}
+.param pn4={1.2912+2.7358*vdd+0.87*dpo}
 .option noopiter
 .ic v(vout)={pvout}
 + v(xdut.xpc.n1)={pn1} v(xdut.xpc.n2)={pn2} v(xdut.xpc.n3)={pn3} v(xdut.xpc.n4)={pn4}

@@ -828,3 +828,23 @@ name the run that made them; each says whether it is schematic or extracted.
   9.18 us, 20 clock cycles (about 145 s) less. Taken: benches/startup.sp (t_after 2 us,
   t_fin 1 us) and tools/datasheet_plots.py's T_FIN, whose not-settled test now drops VOUT
   inside the shorter window.
+
+### 40. The headroom start after clkgen's shorter gap and guard
+- Seen: note 38's start was fitted on the tree before note 36. With the shorter gap and
+  guard the settled open-loop output rose, and the 22-cycle run (`signoff sim
+  signoff/gaterail.toml headroom --corner C --samples 0`, tree of 8fd64af, this round)
+  read vout_margin 1.3959 V at tt and 0.9281 V at ss_cold, against 1.4002 V and 0.93136 V
+  from the same start run 60 cycles with the window over its last 4 cycles (a scratch copy
+  of the deck, .tran to 3.025 us, not committed; vout_slope -0.3 and -0.2 mV/us): 4.3 and
+  3.3 mV low, outside the 1 mV of the architecture's tolerance.
+- Fix: benches/precharge_open.inc moves each level by dpo times its node's share of VOUT's
+  rise (0.10, 0.36, 0.61, 0.87 for N1 to N4, 1 for VOUT), dpo linear in VDD: 13.3 mV at
+  ss_cold and 19.2 mV at tt (a first try of 11.6 mV at tt left -1.7 mV).
+- Against the 60-cycle runs (this round, tree of this note's commit): vout_margin 1.4001 V
+  at tt (-0.1 mV) and 0.93128 V at ss_cold (-0.08 mV); |Vgs| of S1 to S5 within +0.5 mV
+  (tt) and -4.1 mV (ss_cold, the boost rail's tail, as in note 38); hv_vmax within 0.1 mV,
+  lv_vmax within 0.6 mV; vout_slope 2.2 and 4.6 mV/us. Samples 1 and 2 at ss_cold
+  (`--samples 2`): 0.93077 to 0.93145 V, slope 3.2 to 4.7 mV/us; their own long runs were
+  not made. The model bench's open-loop start (note 38) was not corrected or run again
+  with note 36's clkgen: its vout_ol may now read a few mV below its settled value (it is
+  printed beside the model, and no row reads it).
