@@ -14,9 +14,10 @@ Every figure names its run and its netlist.
 
 | run | what was run |
 |---|---|
-| CI 0075c59 | clean-clone CI run of commit 0075c59 (`bash .ci/run`: `signoff run signoff/gaterail.toml`, SIGNOFF OPEN with clkgen_window at ss_cold on the pending list, and `signoff/pump_core.toml`, SIGNOFF PASS), figures from its values.csv and its run folders' logs. The circuits are those of CI 520156e; the benches integrate with the trapezoidal method, every deck at reltol 1e-4, the trim runs stop on a count of limit cycles, and the whole start-up is run at ss_cold only (tt and ff_hot: its first 2.5 us); design notes, notes 32 to 35. |
+| CI 2fc6409 | clean-clone CI run of commit 2fc6409 (`bash .ci/run`: `signoff run signoff/gaterail.toml` and `signoff/pump_core.toml`, both SIGNOFF PASS), figures from its values.csv and its run folders' logs. Against CI 0075c59: clkgen's gap and guard delays are shorter (design notes, note 36), the trim runs stop once on an in-deck count (note 37), the headroom and the model bench's open-loop runs start on their settled cycle and run 22 and 30 cycles (notes 38, 40), and the start-up run ends 2 us after its first skip (note 39); trapezoidal integration, every deck at reltol 1e-4, the whole start-up at ss_cold only (tt and ff_hot: its first 2.5 us). |
+| CI 0075c59 | clean-clone CI run of commit 0075c59 (gaterail SIGNOFF OPEN with clkgen_window at ss_cold on the pending list, pump_core SIGNOFF PASS): the circuits of CI 520156e, the benches as CI 2fc6409's but for the changes named there; quoted where a figure was not run again. |
 | CI 520156e | clean-clone CI run of commit 520156e (`bash .ci/run`: `signoff run signoff/gaterail.toml` and `signoff/pump_core.toml`, both SIGNOFF PASS), figures from its values.csv and its run folders' logs. The circuits are those of CI ff739db (the run before it; every figure of this table but the headroom bench's agrees with that run's to the digits printed here); the headroom bench now starts precharged. |
-| sim tt | `signoff sim signoff/gaterail.toml startup --corner tt` and `... regulation --corner tt` on the tree of 7e2a02c with one `wrdata` line added to each of the two decks (the waveforms of the plots below). Their run.sp and cells.spice are those of CI ff739db but for that line. |
+| datasheet runs | `make datasheet-runs` (signoff/datasheet/gaterail.toml: the startup and regulation benches at tt with their waveforms written) on the tree of f6f3be4: the circuits of CI 2fc6409; the startup deck then still ran 3 us past its first skip (design notes, note 39). |
 
 | netlist | meaning |
 |---|---|
@@ -69,67 +70,68 @@ VDD, temperature and process at each corner; 50 uA into 200 pF; code 8 unless sa
 
 | parameter | min | typ | max | unit | limit | run | netlist |
 |---|---|---|---|---|---|---|---|
-| output, mean in regulation, code 8 | 2.9998 (ss_cold) | 3.0000 | 3.0038 (ff_hot) | V | 2.85 to 3.15 at tt, 2.76 to 3.33 at every corner | CI 0075c59 | macro, core extracted |
-| output after trim, 12 supply/temperature points | 2.9923 (ff_hot, 1.08 V, 0 C) | | 3.0156 (ss_cold, 1.32 V, 0 C) | V | 2.94 to 3.06 | CI 0075c59 | macro, core extracted |
-| error after trim, 8 mismatch samples at tt | -0.498 | | +0.540 | % | -2 to 2 | CI 0075c59 | macro, core extracted |
-| ripple, peak to peak | 63.5 (tt) | 63.5 | 72.2 (ff_hot) | mV | 120 (stretch 60: not met) | CI 0075c59 (ss_cold 66.7) | macro, core extracted |
-| efficiency, output power (with the decap's stored-energy change) over all power from VDD, whole limit cycles | 33.3 (ff_hot) | 38.0 | 42.2 (ss_cold) | % | 22 (stretch 30 at tt: met) | CI 0075c59 | macro, core extracted |
-| supply current in regulation | 0.327 (ss_cold) | 0.330 | 0.339 (ff_hot) | mA | 0.8 at tt | CI 0075c59 (row at tt; ss_cold and ff_hot from the regulation run logs) | macro, core extracted |
-| start-up, EN to within 2 % of final | 5.26 (ff_hot) | 5.51 | 6.96 (ss_cold) | us | 25 at ss_cold | CI 0075c59 at ss_cold (the row); tt and ff_hot from CI 520156e (gear), the last run of the whole start-up there | macro, core extracted |
-| start-up overshoot above the final mean | 30.6 (tt) | 30.6 | 34.0 (ff_hot) | mV | none | CI 520156e, startup run logs (CI 0075c59 at ss_cold: 33.4) | macro, core extracted |
-| open-loop output minus 3.0 V, 50 uA into 10 pF (headroom bench, precharged) | 0.859 (ss_cold, mean - 3 sigma of 16 samples; mean 0.866, sigma 2.2 mV) | 1.348 (tt, nominal; CI 520156e) | | V | mean - 3 sigma >= 0.1 at ss_cold | CI 0075c59 (note 1) | macro, core extracted |
-| open-loop output, pump core alone, 50 uA | 3.745 (ss_cold) | 4.162 | 4.497 (ff_hot) | V | 3.1 | CI 0075c59, signoff/pump_core.toml | core extracted |
-| worst hv device voltage, start-up from 0 V | 2.42 (ss_cold) | 2.98 | 3.25 (ff_hot) | V | 3.3 | CI 0075c59 (tt and ff_hot: the first 2.5 us, where it peaks) | macro, core extracted |
-| worst hv device voltage, regulation | 2.10 (ss_cold) | 2.34 | 2.55 (ff_hot) | V | 3.3 | CI 0075c59 | macro, core extracted |
-| worst lv device voltage, regulation | 1.21 (ss_cold) | 1.30 | 1.40 (ff_hot) | V | 1.45 | CI 0075c59 | macro, core extracted |
-| boost rail VB, least under the pump's BST load | 1.961 (ss_cold) | 2.175 | 2.361 (ff_hot) | V | 1.9 | CI 0075c59 | boost + core extracted |
-| switch \|Vgs\| in conduction, S1 to S5, ss_cold, least over 16 mismatch samples | 1.580 (S2) | | 1.748 (S1) | V | 1.5 | CI 0075c59 (nominal sample, the rows' figures: 1.594 (S2) to 1.758 (S1)) | macro, core extracted |
-| clkgen conduction window | 11.87 (ss_cold: not met) | 17.19 | 19.14 (ff_hot) | ns | 12 (the plan's) | CI 0075c59 (CI 520156e read 12.15 at ss_cold at a loose tolerance, design notes, note 32) | schematic |
-| clkgen BST-to-PHI spacing, least | 1.65 (ff_hot) | 2.37 | 3.67 (ss_cold) | ns | 1.5 | CI 0075c59 | schematic |
-| comparator decision time, 1 mV | 2.52 (tt) | 2.52 | 3.49 (ff_hot) | ns | 10 | CI 0075c59 | schematic |
-| comparator kickback at FB and VREF | 0.0007 (tt) | 0.0007 | 0.015 (ff_hot) | mV | 1 | CI 0075c59 | schematic |
-| divider tap ratio error over the 16 codes, DC | 0.0018 (tt) | 0.0018 | 0.0057 (ff_hot) | % | 0.1 | CI 0075c59 | schematic |
-| divider step error, half a period after a VOUT step | -0.60 (ss_cold) | +0.41 | +0.41 (tt) | % | -3 to 3 | CI 0075c59 | schematic |
+| output, mean in regulation, code 8 | 2.9973 (ss_cold) | 2.9989 | 3.0042 (ff_hot) | V | 2.85 to 3.15 at tt, 2.76 to 3.33 at every corner | CI 2fc6409 | macro, core extracted |
+| output after trim, 12 supply/temperature points | 2.9929 (ff_hot, 1.08 V, 0 C) | | 3.0142 (ss_cold, 1.32 V, 0 C) | V | 2.94 to 3.06 | CI 2fc6409 | macro, core extracted |
+| error after trim, 8 mismatch samples at tt | -0.513 | | +0.472 | % | -2 to 2 | CI 2fc6409 | macro, core extracted |
+| ripple, peak to peak | 63.7 (ss_cold) | 64.3 | 64.3 (tt) | mV | 120 (stretch 60: not met) | CI 2fc6409 (ff_hot 64.0) | macro, core extracted |
+| efficiency, output power (with the decap's stored-energy change) over all power from VDD, whole limit cycles | 33.3 (ff_hot) | 38.0 | 42.3 (ss_cold) | % | 22 (stretch 30 at tt: met) | CI 2fc6409 | macro, core extracted |
+| supply current in regulation | 0.329 (ss_cold) | 0.330 | 0.342 (ff_hot) | mA | 0.8 at tt | CI 2fc6409 (row at tt; ss_cold and ff_hot from the regulation run logs) | macro, core extracted |
+| start-up, EN to within 2 % of final | 5.26 (ff_hot) | 5.51 | 6.81 (ss_cold) | us | 25 at ss_cold | CI 2fc6409 at ss_cold (the row); tt from the datasheet runs (5.51 us, as CI 520156e); ff_hot from CI 520156e (gear), the last run of the whole start-up there | macro, core extracted |
+| start-up overshoot above the final mean | 30.5 (ss_cold) | 30.6 | 34.0 (ff_hot) | mV | none | CI 2fc6409 at ss_cold (30.5); tt from the datasheet runs; ff_hot from CI 520156e | macro, core extracted |
+| open-loop output minus 3.0 V, 50 uA into 10 pF (headroom bench, from its settled cycle) | 0.927 (ss_cold, mean - 3 sigma of 16 samples; mean 0.932, sigma 1.6 mV) | 1.400 (tt, nominal) | | V | mean - 3 sigma >= 0.1 at ss_cold | CI 2fc6409 (note 1) | macro, core extracted |
+| open-loop output, pump core alone, 50 uA | 3.745 (ss_cold) | 4.162 | 4.497 (ff_hot) | V | 3.1 | CI 2fc6409, signoff/pump_core.toml | core extracted |
+| worst hv device voltage, start-up from 0 V | 2.44 (ss_cold) | 2.99 | 3.25 (ff_hot) | V | 3.3 | CI 2fc6409 (tt and ff_hot: the first 2.5 us, where it peaks) | macro, core extracted |
+| worst hv device voltage, regulation | 2.11 (ss_cold) | 2.34 | 2.55 (ff_hot) | V | 3.3 | CI 2fc6409 | macro, core extracted |
+| worst lv device voltage, regulation | 1.21 (ss_cold) | 1.30 | 1.40 (ff_hot) | V | 1.45 | CI 2fc6409 | macro, core extracted |
+| boost rail VB, least under the pump's BST load | 1.961 (ss_cold) | 2.175 | 2.361 (ff_hot) | V | 1.9 | CI 2fc6409 | boost + core extracted |
+| switch \|Vgs\| in conduction, S1 to S5, ss_cold, least over 16 mismatch samples | 1.556 (S2) | | 1.722 (S5) | V | 1.5 | CI 2fc6409 (nominal sample, the rows' figures: 1.570 (S2) to 1.724 (S5)) | macro, core extracted |
+| clkgen conduction window | 12.58 (ss_cold) | 17.75 | 19.60 (ff_hot) | ns | 12 (the plan's) | CI 2fc6409 (11.87 at ss_cold in CI 0075c59, before the gap and guard were shortened, design notes, note 36) | schematic |
+| clkgen BST-to-PHI, gap and guard spacing, least | 1.65 (ff_hot) | 2.11 | 3.32 (ss_cold) | ns | 1.5 | CI 2fc6409 (with the pump's light load, gap and guard at ff_hot 1.54 and 1.58, note 36) | schematic |
+| comparator decision time, 1 mV | 2.52 (tt) | 2.52 | 3.49 (ff_hot) | ns | 10 | CI 2fc6409 | schematic |
+| comparator kickback at FB and VREF | 0.0007 (tt) | 0.0007 | 0.015 (ff_hot) | mV | 1 | CI 2fc6409 | schematic |
+| divider tap ratio error over the 16 codes, DC | 0.0018 (tt) | 0.0018 | 0.0057 (ff_hot) | % | 0.1 | CI 2fc6409 | schematic |
+| divider step error, half a period after a VOUT step | -0.60 (ss_cold) | +0.41 | +0.41 (tt) | % | -3 to 3 | CI 2fc6409 | schematic |
 
-Note 1: the headroom bench starts from nodes precharged near the open-loop output (design
-notes, note 30). VOUT still moves slowly in its window (vout_slope 0.095 V/us at ss_cold,
-0.075 V/us at tt, CI 520156e), so the figure is a slight lower bound. From 0 V, as in CI
-ff739db, the bench read 0.522 V at ss_cold before the output had settled.
+Note 1: the headroom bench starts its nodes where the run lands on its settled cycle and
+reads its figures over 4 whole cycles after 18 (design notes, notes 38 and 40): within
+0.1 mV of runs of 60 cycles at tt and ss_cold (vout_slope 2 to 9 mV/us over the 17 runs of CI
+2fc6409). The earlier 40-cycle run from a cruder start read the open-loop output 40 to
+52 mV low (CI 0075c59: 0.859 V mean - 3 sigma at ss_cold).
 
-The corner summary of every row of CI 0075c59, as tools/datasheet_plots.py writes it from
+The corner summary of every row of CI 2fc6409, as tools/datasheet_plots.py writes it from
 values.csv, is in the appendix.
 
 ## Start-up
 
-Run sim tt (startup bench at tt, macro, core extracted; every node from 0 V, EN rising at
-100 ns, 50 uA into 200 pF, code 8; the run ends 3 us after the first skipped cycle). Start-up
-time, EN to the last time VOUT is outside 2 % of its final mean: 5.51 us (t_settle 5.5112 us,
-the same as CI ff739db and CI 520156e at tt; tools/datasheet_plots.py finds the same from the waveform).
-Final mean 3.0010 V over the last 2 us, overshoot 30.6 mV. VOUT first dips to -62 mV at
-0.16 us after EN, where the bench's ideal 50 uA sink discharges the decap before the pump
-delivers. READY in the plot is not a simulated node: the bench saves SKIP, not READY, and the
-plot applies the controller's rule (rtl/gaterail_ctrl.sv: READY is set at the first rising CLK
-edge after the synchronised EN at which SKIP is high) to the saved SKIP. So derived, READY
-rises at 5.78 us after EN, 0.27 us after VOUT has entered the 2 % band.
+Datasheet runs (startup bench at tt, macro, core extracted; every node from 0 V, EN rising at
+100 ns, 50 uA into 200 pF, code 8; that run ended 3 us after the first skipped cycle, the
+sign-off's now ends 2 us after it, design notes, note 39). Start-up time, EN to the last
+time VOUT is outside 2 % of its final mean: 5.51 us (t_settle 5.51 us as the bench printed
+it with its 2 us final window, 5.5103 us from the waveform with the 1 us window of
+tools/datasheet_plots.py; CI 520156e read 5.5112 us). Final mean 3.0006 V over the last
+1 us, overshoot 30.6 mV. VOUT first dips below 0 V just after EN, where the bench's ideal
+50 uA sink discharges the decap before the pump delivers. READY in the plot is not a
+simulated node: the bench saves SKIP, not READY, and the plot applies the controller's rule
+(rtl/gaterail_ctrl.sv: READY is set at the first rising CLK edge after the synchronised EN at
+which SKIP is high) to the saved SKIP. So derived, READY rises at 5.78 us after EN, 0.27 us
+after VOUT has entered the 2 % band.
 
 ![Start-up at tt](img/startup.png)
 
 The plots were made by `python3 tools/datasheet_plots.py --startup DIR --regulation DIR
---run "signoff sim"`, DIR being each run's folder (spec/startup/tt, spec/regulation/tt); the
+--run "datasheet runs, tree f6f3be4"`, DIR being each run's folder (build/datasheet/spec/
+startup/tt_waves, build/datasheet/spec/regulation/tt_waves); the
 trim and corner tables by its --trim and --values options on the CI run's folders.
 
 ## Ripple in regulation
 
-Run sim tt (regulation bench at tt, macro, core extracted; 50 uA into 200 pF, code 8, nodes
-precharged near regulation, 60 clock cycles). The loop runs the pump for a few clock cycles
-and then skips; the plot shows the last four limit cycles (1.35 us, from the fifth-last to the
-last resume edge, where SKIP falls); a limit cycle lasts 6 or 7 clock cycles (0.30 or
-0.35 us) here. Ripple in the plotted window: 63.3 mV peak to peak; the bench's ripple_pp over
-its whole window (0.68 to 2.68 us): 63.5 mV. The run's figures are those of CI ff739db and CI 520156e at tt
-to every printed digit: vout_mean 2.99998 V, ripple_pp 63.497 mV, efficiency 38.06 %, idd
-0.3287 mA. The supply
-current comes in pulses of up to 6.3 mA while the pump runs; its mean over the plotted window
-is 0.325 mA.
+Datasheet runs (regulation bench at tt, macro, core extracted; 50 uA into 200 pF, code 8,
+nodes precharged near regulation, 60 clock cycles). The loop runs the pump for a few clock
+cycles and then skips; the plot shows the last four limit cycles (1.35 us, from the
+fifth-last to the last resume edge, where SKIP falls). Ripple in the plotted window:
+63.6 mV peak to peak; the bench's ripple_pp over its whole window: 64.3 mV. The run's
+figures are those of CI 2fc6409 at tt to every printed digit: vout_mean 2.99894 V, ripple_pp
+64.327 mV, efficiency 38.006 %, idd 0.3298 mA.
 
 ![Regulation at tt](img/regulation.png)
 
@@ -151,46 +153,47 @@ Procedure, once per part:
    refused (exit status 1).
 3. Lower EN, set the code on TRIM0..TRIM3, raise EN. The code is held while EN is high.
 
-Before and after, CI 0075c59 (trim bench, tools/trim_bench.py: the regulation bench's
-circuit at code 8 at 1.2 V and 27 C run for four whole limit cycles after settling, the
-procedure, the same at the chosen code at the point; where a run lost its count it ran as
-the 60-cycle regulation deck, design notes, note 35; macro, core extracted). The untrimmed output is measured at 1.2 V and 27 C, so it is the same for the
-four supply/temperature points of a corner; errors against 3.0 V.
+Before and after, CI 2fc6409 (trim bench, tools/trim_bench.py: the regulation bench's
+circuit at code 8 at 1.2 V and 27 C run until its fifth resume edge after settling, the
+procedure, the same at the chosen code at the point; a run that fails in any way runs again
+as the 60-cycle regulation deck, design notes, notes 35 and 37; macro, core extracted). The
+untrimmed output is measured at 1.2 V and 27 C, so it is the same for the four
+supply/temperature points of a corner; errors against 3.0 V.
 
 | point | untrimmed (V) | error before (%) | code | trimmed (V) | error after (%) |
 |---|---|---|---|---|---|
-| ff_hot_temp_0_vdd_1.08 | 2.9944 | -0.187 | 8 | 2.9923 | -0.256 |
-| ff_hot_temp_0_vdd_1.32 | 2.9944 | -0.187 | 8 | 3.0032 | +0.106 |
-| ff_hot_temp_100_vdd_1.08 | 2.9944 | -0.187 | 8 | 2.9932 | -0.226 |
-| ff_hot_temp_100_vdd_1.32 | 2.9944 | -0.187 | 8 | 3.0048 | +0.159 |
-| ss_cold_temp_0_vdd_1.08 | 3.0044 | +0.148 | 8 | 2.9998 | -0.007 |
-| ss_cold_temp_0_vdd_1.32 | 3.0044 | +0.148 | 8 | 3.0156 | +0.519 |
-| ss_cold_temp_100_vdd_1.08 | 3.0044 | +0.148 | 8 | 2.9993 | -0.022 |
-| ss_cold_temp_100_vdd_1.32 | 3.0044 | +0.148 | 8 | 3.0119 | +0.397 |
-| tt_sample_1 (60-cycle run after a lost count) | 2.9851 | -0.498 | 8 | 2.9851 | -0.498 |
-| tt_sample_2 | 2.9950 | -0.167 | 8 | 2.9950 | -0.167 |
-| tt_sample_3 | 2.9727 | -0.911 | 9 | 3.0115 | +0.385 |
-| tt_sample_4 (60-cycle run after a lost count) | 3.0078 | +0.261 | 8 | 3.0078 | +0.261 |
-| tt_sample_5 | 2.9871 | -0.431 | 8 | 2.9871 | -0.431 |
-| tt_sample_6 (60-cycle run after a lost count) | 2.9773 | -0.755 | 9 | 3.0162 | +0.540 |
-| tt_sample_7 | 2.9728 | -0.907 | 9 | 3.0112 | +0.374 |
-| tt_sample_8 | 3.0065 | +0.217 | 8 | 3.0065 | +0.217 |
-| tt_temp_0_vdd_1.08 | 2.9998 | -0.008 | 8 | 2.9943 | -0.190 |
-| tt_temp_0_vdd_1.32 | 2.9998 | -0.008 | 8 | 3.0072 | +0.240 |
-| tt_temp_100_vdd_1.08 | 2.9998 | -0.008 | 8 | 2.9988 | -0.039 |
-| tt_temp_100_vdd_1.32 (60-cycle run after a lost count) | 2.9998 | -0.008 | 8 | 3.0093 | +0.309 |
+| ff_hot_temp_0_vdd_1.08 | 2.9948 | -0.174 | 8 | 2.9929 | -0.238 |
+| ff_hot_temp_0_vdd_1.32 | 2.9948 | -0.174 | 8 | 3.0044 | +0.146 |
+| ff_hot_temp_100_vdd_1.08 | 2.9948 | -0.174 | 8 | 2.9935 | -0.216 |
+| ff_hot_temp_100_vdd_1.32 | 2.9948 | -0.174 | 8 | 3.0054 | +0.179 |
+| ss_cold_temp_0_vdd_1.08 | 3.0031 | +0.104 | 8 | 2.9973 | -0.090 |
+| ss_cold_temp_0_vdd_1.32 | 3.0031 | +0.104 | 8 | 3.0142 | +0.474 |
+| ss_cold_temp_100_vdd_1.08 | 3.0031 | +0.104 | 8 | 2.9989 | -0.035 |
+| ss_cold_temp_100_vdd_1.32 | 3.0031 | +0.104 | 8 | 3.0131 | +0.436 |
+| tt_sample_1 | 2.9846 | -0.513 | 8 | 2.9846 | -0.513 |
+| tt_sample_2 | 2.9927 | -0.244 | 8 | 2.9927 | -0.244 |
+| tt_sample_3 | 2.9750 | -0.835 | 9 | 3.0110 | +0.367 |
+| tt_sample_4 | 3.0072 | +0.242 | 8 | 3.0072 | +0.242 |
+| tt_sample_5 | 2.9891 | -0.363 | 8 | 2.9891 | -0.363 |
+| tt_sample_6 | 2.9780 | -0.734 | 9 | 3.0142 | +0.472 |
+| tt_sample_7 | 2.9724 | -0.921 | 9 | 3.0090 | +0.300 |
+| tt_sample_8 | 3.0072 | +0.240 | 8 | 3.0072 | +0.240 |
+| tt_temp_0_vdd_1.08 | 2.9986 | -0.048 | 8 | 2.9954 | -0.154 |
+| tt_temp_0_vdd_1.32 | 2.9986 | -0.048 | 8 | 3.0073 | +0.242 |
+| tt_temp_100_vdd_1.08 | 2.9986 | -0.048 | 8 | 2.9945 | -0.185 |
+| tt_temp_100_vdd_1.32 (60-cycle run after a lost count) | 2.9986 | -0.048 | 8 | 3.0101 | +0.336 |
 
-In this run the untrimmed outputs of the samples lie within -0.91 % to +0.26 %, so the
+In this run the untrimmed outputs of the samples lie within -0.92 % to +0.24 %, so the
 procedure moved three of the eight samples (code 9) and left the rest at code 8: the error
 after trim is set by the half-step rounding (up to 0.625 %) and the drift over supply and
-temperature, -0.18 % to +0.37 % from the output at 1.2 V and 27 C (mostly with supply: low at
+temperature, -0.19 % to +0.38 % from the output at 1.2 V and 27 C (mostly with supply: low at
 1.08 V, high at 1.32 V). A part needing more than one step was not simulated.
 
 ## Controller
 
 rtl/gaterail_ctrl.sv, synthesised by Yosys to 12 of the kit's cells (three flip-flops, four
 latches, the latch clock gate, gates and a tie cell) and simulated as their transistors in
-every macro bench. Checks (CI 0075c59, benches logic and flow; the same figures in CI 520156e):
+every macro bench. Checks (CI 2fc6409, benches logic and flow; the same figures in CI 0075c59 and CI 520156e):
 - self-checking bench (benches/logic/ctrl_tb.sv, Icarus, around a behavioural pump and
   comparator, on the RTL and on the synthesised netlist): 0 failures. It sweeps EN's edges
   across a clock period, changes TRIM while running, checks every CLKG pulse is a whole clock
@@ -207,7 +210,7 @@ every macro bench. Checks (CI 0075c59, benches logic and flow; the same figures 
 
 Only the pump core is drawn (layout/pump_core.py, from the kit's PCells): 196.0 um x 233.8 um
 = 45,832 um2. DRC: no violation with the kit's deck (density and antenna rules not run); LVS:
-41 devices and 7 ports match (CI 0075c59, signoff/pump_core.toml). The rest of the macro (clock
+41 devices and 7 ports match (CI 2fc6409, signoff/pump_core.toml). The rest of the macro (clock
 buffer, controller, clkgen, boost, divider, comparator, VREF cap) is not drawn: the macro's
 area and pin placement are not known yet.
 
@@ -227,37 +230,41 @@ Figures below: **model**; the transistors' beside them are the macro (core extra
 open-loop deck (clkgen, boost and core extracted, 10 pF and 50 uA plus the divider's
 current).
 
-Run: CI 520156e (the model bench at each corner, gear; macro and open-loop deck with the
-core extracted). In CI 0075c59 (trapezoidal integration) the row model_agreement read 0.097
-(tt: 38.05 against 37.95 %), 0.020 (ss_cold: 42.15 / 42.17 %) and 0.033 pp (ff_hot: 33.29 /
-33.26 %); open-loop output, model / transistors, 4.310 / 4.324, 3.849 / 3.843 and 4.684 /
-4.691 V; ripple 64.4 / 63.5, 52.0 / 66.7 and 64.2 / 72.2 mV.
+Run: CI 2fc6409 (the model bench at each corner; macro and open-loop deck with the core
+extracted). The open-loop deck now starts on its settled cycle and runs 30 cycles (design
+notes, note 38); its start was fitted before clkgen's gap and guard were shortened and was
+not checked again after (note 40), so the transistors' open-loop figure may read a few mV
+low. CI 0075c59, for comparison: model_agreement 0.097 / 0.020 / 0.033 pp, ripple, model /
+macro, 64.4 / 63.5, 52.0 / 66.7 and 64.2 / 72.2 mV.
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
-| efficiency, model / macro (row model_agreement: 3 pp) | 38.08 / 38.06 | 42.17 / 42.23 | 33.37 / 33.38 | % |
-| supply current, model / macro | 328.3 / 328.7 | 329.3 / 326.3 | 340.5 / 337.6 | uA |
-| open-loop output at 50 uA into 10 pF, model / transistors | 4.305 / 4.324 | 3.847 / 3.844 | 4.678 / 4.690 | V |
-| ripple into 200 pF, model / macro | 63.7 / 63.5 | 51.4 / 64.1 | 63.9 / 72.2 | mV |
-| pump's reach at 3.0 V, every cycle pumping (model) | 116.1 | 96.7 | 125.3 | uA |
-| efficiency of eq. 12, every cycle pumping, 50 uA (model) | 47.6 | 49.6 | 43.3 | % |
+| efficiency, model / macro (row model_agreement: 3 pp) | 38.11 / 38.01 | 42.30 / 42.27 | 33.36 / 33.35 | % |
+| supply current, model / macro | 328.0 / 329.8 | 328.4 / 328.6 | 340.7 / 341.8 | uA |
+| open-loop output at 50 uA into 10 pF, model / transistors | 4.319 / 4.395 | 3.862 / 3.925 | 4.698 / 4.779 | V |
+| ripple into 200 pF, model / macro | 64.0 / 64.3 | 53.5 / 63.7 | 63.9 / 64.0 | mV |
+| pump's reach at 3.0 V, every cycle pumping (model) | 114.2 | 95.5 | 123.3 | uA |
+| efficiency of eq. 12, every cycle pumping, 50 uA (model) | 47.8 | 49.9 | 43.5 | % |
 
-The ripple of the skip loop is close at tt and 20 % (ss_cold) and 11 % (ff_hot) low: the
-model's loop takes one clock of latency and the charge in the second half of a cycle, which
-does not hold all the limit cycles of the transistors there. Where the supply current goes in
-regulation at 50 uA (model, tt; uA): storage caps 274.2 ((N+1) I and the top plates), bottom
-plates 2.8, boost caps through the doubler 11.9, clkgen's own 10.4, boost block's own 19.5,
-fixed 9.4; the divider's 2.5 uA is part of the pump's load, inside the storage term.
-Parameters at tt: C = 7.99 pF a stage, alpha = 0.0082, beta = 0.025, alpha_g = 0.027, beta_g = 0.065 (S1 to S4) and 0.43 (S5),
-V_B = 2.57 V at BST, V_m = 0.17 V and R_sw = -1.35 kOhm (eq. 1's offset and slope, fitted
-through 3.0 and 4.0 V; design notes, note 26).
+The ripple of the skip loop is close at tt and ff_hot and 16 % low at ss_cold: the model's
+loop takes one clock of latency and the charge in the second half of a cycle, which does not
+hold all the limit cycles of the transistors there. The model's open-loop output lies 63 to
+81 mV below the transistors' now that their run is settled (note 38; eq. 1's offset and
+slope are fitted through 3.0 and 4.0 V, not at the open-loop point). Where the supply current
+goes in regulation at 50 uA (model, tt; uA): storage caps 274.3 ((N+1) I and the top
+plates), bottom plates 2.8, boost caps through the doubler 11.9, clkgen's own 9.9, boost
+block's own 19.3, fixed 9.7; the divider's 2.5 uA is part of the pump's load, inside the
+storage term. Parameters at tt: C = 7.99 pF a stage, alpha = 0.0082, beta = 0.026, alpha_g =
+0.027, beta_g = 0.066 (S1 to S4) and 0.43 (S5), V_B = 2.56 V at BST, V_m = 0.16 V and R_sw =
+-1.33 kOhm (eq. 1's offset and slope, fitted through 3.0 and 4.0 V; design notes, note 26;
++0.15 kOhm at ss_cold, -1.56 kOhm at ff_hot).
 
 ![Model: efficiency and supply current against load](img/model_load.png)
 
 Against load the supply current is nearly a straight line: every term that the pump's rate
 sets grows with the load, and only the fixed currents (some 9 uA) do not, so efficiency falls
-at light load (model: 23 % at 5 uA at tt). At ss_cold the pump reaches 96.7 uA at 3.0 V,
-so that curve ends at 90 uA.
+at light load (model: 22.6 % at 5 uA at tt). At ss_cold the pump reaches 95.5 uA at
+3.0 V, so that curve ends at 90 uA.
 
 ![Model: efficiency against supply](img/model_supply.png)
 
@@ -269,8 +276,8 @@ Held against the transistors at tt (doc/curves_check.md, generated by tools/curv
 `make curves-check`; run: `signoff sim signoff/curves/gaterail.toml` of the model bench at tt
 and of the regulation bench at 20 uA, 80 uA and 1.08 V, tree of c399e4d; macro, core
 extracted). The model's figures are those of the tt curves above, from that run's own fit at
-tt, which gives the figures of CI 520156e at tt to the digits printed in this section; the
-macro's are the whole macro in regulation, code 8, 200 pF. Model / macro:
+tt, which gave the figures of CI 520156e at tt; that tree is before clkgen's gap and guard
+were shortened (design notes, note 36) and the check was not run again; the macro's are the whole macro in regulation, code 8, 200 pF. Model / macro:
 
 | point (tt, 27 C) | efficiency (%) | supply current (uA) | macro's mean output (V) |
 |---|---|---|---|
@@ -288,62 +295,61 @@ and the ripple against decap (the macro's ripple is simulated with 200 pF only).
 
 ![Model: ripple against decap](img/model_ripple.png)
 
-The curves were made by `python3 tools/model_curves.py --run "CI 520156e" tt=DIR
+The curves were made by `python3 tools/model_curves.py --run "CI 2fc6409" tt=DIR
 ss_cold=DIR ff_hot=DIR` from the CI run's model folders (spec/model/CORNER/model_params.json).
 
 ## Not met
 
-From signoff/pending and CI 0075c59:
-- Ripple stretch goal, 60 mV: not met at any corner. Best 63.5 mV (tt); 66.7 mV (ss_cold),
-  72.2 mV (ff_hot). The binding 120 mV row is met. Three attempts (design notes, note 29):
-  with the storage caps at 0.7 C the schematic core gave 51.1 / 48.6 / 52.8 mV at some
-  2 points of efficiency; not taken this round.
-- Conduction window of 12 ns at ss_cold (the plan's, a project row): 11.87 ns (clkgen bench;
-  it had read 12.15 ns at a loose tolerance, design notes, note 32). The macro's rows at
-  ss_cold hold with it.
-- Simulation cost (design review DR16 to DR18): 21,473 s of transient analysis against
-  12,000 s and 56 minutes on eight cores against 30 in CI 0075c59; 5.2 s a clock cycle
+From signoff/pending and CI 2fc6409:
+- Ripple stretch goal, 60 mV: not met at any corner: 64.3 mV (tt), 63.7 mV (ss_cold),
+  64.0 mV (ff_hot; 72.2 mV before clkgen's gap and guard were shortened, design notes,
+  note 36). The binding 120 mV row is met. Three attempts (design notes, note 29): with the
+  storage caps at 0.7 C the schematic core gave 51.1 / 48.6 / 52.8 mV at some 2 points of
+  efficiency; not taken.
+- Simulation cost (design review DR16 to DR18): 14,671 s of transient analysis against
+  12,000 s and 42 minutes on eight cores against 30 in CI 2fc6409; 4.8 s a clock cycle
   (regulation, tt) against 2 s (README, section Simulation speed).
-- The compact model's ripple runs 22 % (ss_cold) and 11 % (ff_hot) below the transistors'
-  in CI 0075c59 (20 % and 11 % in CI 520156e; section Compact model); no row holds it.
+- The compact model's ripple runs 16 % below the transistors' at ss_cold in CI 2fc6409
+  (section Compact model), and its switch resistance fits negative at tt and ff_hot; no row
+  holds either.
 
-## Appendix: corner summary of CI 0075c59
+## Appendix: corner summary of CI 2fc6409
 
 Written by `python3 tools/datasheet_plots.py --values build/signoff/gaterail/spec/values.csv
---run "CI 0075c59"` in the CI run's clone
+--run "CI 2fc6409"` (with --trim for the trim table above) on that run's folder
 (least, typical and greatest of each row over its corners, points and samples; the value
 "schematic" in values.csv is signoff's label for the macro benches, see Runs). The open_loop
 row's two figures are mean - 3 sigma and mean + 3 sigma.
 
 | row | min (where) | typ (tt) | max (where) | unit | figures |
 |---|---|---|---|---|---|
-| function_tt | 3 (tt) | 3 | 3 (tt) | V | 1 |
-| function | 3 (ss_cold) | 3 | 3.004 (ff_hot) | V | 3 |
-| vout_trimmed | 2.992 (ff_hot temp=0 vdd=1.08) | - | 3.016 (ss_cold temp=0 vdd=1.32) | V | 12 |
-| trim_mismatch | -0.4977 (tt sample 1) | - | 0.5404 (tt sample 6) | % | 8 |
-| open_loop | 0.859 (ss_cold, 3sigma of 16 samples) | - | 0.8721 (ss_cold, 3sigma of 16 samples) | V | 2 |
-| startup | 6.965 (ss_cold) | - | 6.965 (ss_cold) | us | 1 |
-| ripple | 0.06348 (tt) | 0.06348 | 0.07217 (ff_hot) | V | 3 |
-| ripple_stretch | 0.06348 (tt) | 0.06348 | 0.07217 (ff_hot) | V | 3 |
-| efficiency | 33.26 (ff_hot) | 37.95 | 42.17 (ss_cold) | % | 3 |
-| efficiency_stretch | 37.95 (tt) | 37.95 | 37.95 (tt) | % | 1 |
-| supply_current | 0.3297 (tt) | 0.3297 | 0.3297 (tt) | mA | 1 |
-| model_agreement | 0.01995 (ss_cold) | 0.09694 | 0.09694 (tt) | pp | 3 |
+| function_tt | 2.999 (tt) | 2.999 | 2.999 (tt) | V | 1 |
+| function | 2.997 (ss_cold) | 2.999 | 3.004 (ff_hot) | V | 3 |
+| vout_trimmed | 2.993 (ff_hot temp=0 vdd=1.08) | - | 3.014 (ss_cold temp=0 vdd=1.32) | V | 12 |
+| trim_mismatch | -0.5126 (tt sample 1) | - | 0.4724 (tt sample 6) | % | 8 |
+| open_loop | 0.9268 (ss_cold, 3sigma of 16 samples) | - | 0.9363 (ss_cold, 3sigma of 16 samples) | V | 2 |
+| startup | 6.815 (ss_cold) | - | 6.815 (ss_cold) | us | 1 |
+| ripple | 0.06366 (ss_cold) | 0.06433 | 0.06433 (tt) | V | 3 |
+| ripple_stretch | 0.06366 (ss_cold) | 0.06433 | 0.06433 (tt) | V | 3 |
+| efficiency | 33.35 (ff_hot) | 38.01 | 42.27 (ss_cold) | % | 3 |
+| efficiency_stretch | 38.01 (tt) | 38.01 | 38.01 (tt) | % | 1 |
+| supply_current | 0.3298 (tt) | 0.3298 | 0.3298 (tt) | mA | 1 |
+| model_agreement | 0.01344 (ff_hot) | 0.1033 | 0.1033 (tt) | pp | 3 |
 | logic_bench | 0 (tt) | 0 | 0 (tt) |  | 1 |
 | logic_reset | 0 (tt) | 0 | 0 (tt) |  | 1 |
 | logic_setup_slack | 38.86 (tt) | 38.86 | 38.86 (tt) | ns | 1 |
 | logic_hold_slack | 0.129 (tt) | 0.129 | 0.129 (tt) | ns | 1 |
 | logic_route | 0 (tt) | 0 | 0 (tt) |  | 1 |
-| startup_hv_stress | 2.42 (ss_cold) | - | 2.42 (ss_cold) | V | 1 |
-| startup_cut_hv_stress | 2.982 (tt) | 2.982 | 3.249 (ff_hot) | V | 2 |
+| startup_hv_stress | 2.442 (ss_cold) | - | 2.442 (ss_cold) | V | 1 |
+| startup_cut_hv_stress | 2.993 (tt) | 2.993 | 3.249 (ff_hot) | V | 2 |
 | startup_cut_peak_lead | 2.167 (tt) | 2.167 | 2.169 (ff_hot) | us | 2 |
 | startup_cut_boost_rail | 2.241 (tt) | 2.241 | 2.431 (ff_hot) | V | 2 |
-| startup_cut_vout | 1.442 (tt) | 1.442 | 1.473 (ff_hot) | V | 2 |
-| regulation_hv_stress | 2.105 (ss_cold) | 2.335 | 2.553 (ff_hot) | V | 3 |
-| regulation_lv_stress | 1.209 (ss_cold) | 1.305 | 1.396 (ff_hot) | V | 3 |
-| s1_conduction_vgs | 1.758 (ss_cold) | 1.973 | 1.973 (tt) | V | 2 |
-| clkgen_spacing | 1.646 (ff_hot) | 2.369 | 3.67 (ss_cold) | ns | 3 |
-| clkgen_window | 11.87 (ss_cold) | 17.19 | 19.14 (ff_hot) | ns | 3 |
+| startup_cut_vout | 1.444 (tt) | 1.444 | 1.474 (ff_hot) | V | 2 |
+| regulation_hv_stress | 2.105 (ss_cold) | 2.336 | 2.554 (ff_hot) | V | 3 |
+| regulation_lv_stress | 1.208 (ss_cold) | 1.305 | 1.396 (ff_hot) | V | 3 |
+| s1_conduction_vgs | 1.722 (ss_cold) | 1.93 | 1.93 (tt) | V | 2 |
+| clkgen_spacing | 1.647 (ff_hot) | 2.114 | 3.324 (ss_cold) | ns | 3 |
+| clkgen_window | 12.58 (ss_cold) | 17.75 | 19.6 (ff_hot) | ns | 3 |
 | clkgen_park | 1 (tt) | 1 | 1 (tt) |  | 3 |
 | comparator_correct | 1 (tt) | 1 | 1 (tt) |  | 3 |
 | comparator_decision | 2.519 (tt) | 2.519 | 3.495 (ff_hot) | ns | 3 |
@@ -353,8 +359,8 @@ row's two figures are mean - 3 sigma and mean + 3 sigma.
 | divider_step | -0.5965 (ss_cold) | 0.4096 | 0.4096 (tt) | % | 3 |
 | regulation_in_loop | 1 (tt) | 1 | 1 (tt) |  | 3 |
 | boost_rail | 1.961 (ss_cold) | 2.175 | 2.361 (ff_hot) | V | 3 |
-| switch_vgs_s1 | 1.758 (ss_cold) | - | 1.758 (ss_cold) | V | 1 |
-| switch_vgs_s2 | 1.594 (ss_cold) | - | 1.594 (ss_cold) | V | 1 |
-| switch_vgs_s3 | 1.598 (ss_cold) | - | 1.598 (ss_cold) | V | 1 |
-| switch_vgs_s4 | 1.598 (ss_cold) | - | 1.598 (ss_cold) | V | 1 |
-| switch_vgs_s5 | 1.731 (ss_cold) | - | 1.731 (ss_cold) | V | 1 |
+| switch_vgs_s1 | 1.722 (ss_cold) | - | 1.722 (ss_cold) | V | 1 |
+| switch_vgs_s2 | 1.57 (ss_cold) | - | 1.57 (ss_cold) | V | 1 |
+| switch_vgs_s3 | 1.575 (ss_cold) | - | 1.575 (ss_cold) | V | 1 |
+| switch_vgs_s4 | 1.572 (ss_cold) | - | 1.572 (ss_cold) | V | 1 |
+| switch_vgs_s5 | 1.724 (ss_cold) | - | 1.724 (ss_cold) | V | 1 |
