@@ -17,12 +17,11 @@ whole-macro bench simulates the core extracted from it. A compact model (model/,
 and Lin) is fitted at each corner from block runs and held against the whole macro; the
 controller has a self-checking Icarus bench, a reset test and a run through the kit's stock
 OpenROAD flow; doc/datasheet.md is the datasheet. Every row of the specification is built
-and met at its corners in CI (Results below, CI 0075c59). Listed in signoff/pending as not met:
-the stretch ripple of 60 mV; the simulation cost's budget of design review DR16 to DR18
-(12,000 s of transient analysis and 30 minutes on eight cores: 21,473 s and 56
-minutes); and the plan's 12 ns conduction window at ss_cold (clkgen_window, a project row:
-11.87 ns, which the clkgen bench read as 12.15 ns at a loose tolerance), so the macro's
-sign-off stands at SIGNOFF OPEN.
+and met at its corners in CI, and both configurations sign off (SIGNOFF PASS; Results below,
+CI 2fc6409). Listed in signoff/pending as not met: the stretch ripple of 60 mV (printed by the
+sign-off as a missed stretch row: 63.7 to 64.3 mV), and the simulation cost's budget of design
+review DR16 to DR18 (12,000 s of transient analysis and 30 minutes on eight cores: 14,671 s and
+42 minutes).
 
 ## Block diagram
 
@@ -69,52 +68,53 @@ sign-off stands at SIGNOFF OPEN.
 
 Each figure names its run. "extracted" means the whole macro with the pump core extracted
 from its drawn layout (devices, junction areas, coupling caps; the other blocks are
-schematics), as every bench of the macro configuration runs. "CI 0075c59" is the clean-clone
-CI run of commit 0075c59 (`bash .ci/run`, empty HOME, eight cores; trapezoidal integration,
-every deck at reltol 1e-4), whose figures were read from its report
-(build/signoff/gaterail/spec/values.csv) and run folders; "CI 520156e" the run before this
-round's levers (gear), for comparison.
+schematics), as every bench of the macro configuration runs. "CI 2fc6409" is the clean-clone
+CI run of commit 2fc6409 (`bash .ci/run`, empty HOME, eight cores; trapezoidal integration,
+every deck at reltol 1e-4; gaterail and pump_core SIGNOFF PASS), whose figures were read from
+its report (build/signoff/gaterail/spec/values.csv) and run folders; "CI 0075c59" the run
+before clkgen's shorter gap and guard and the headroom bench's settled start, "CI 520156e"
+the run before the simulation cost's levers (gear), for comparison.
 
 | row | limit | figure (corner), run | netlist |
 |---|---|---|---|
-| function_tt / function, mean output, code 8 | 2.85 to 3.15 V / 2.76 to 3.33 V | 3.0000 V (tt), 2.9998 V (ss_cold), 3.0038 V (ff_hot): CI 0075c59 | extracted |
-| ripple | 120 mV (stretch 60) | 63.5 mV (tt), 66.7 mV (ss_cold), 72.2 mV (ff_hot): CI 0075c59; stretch unmet at all three (CI 520156e with gear read 64.1 mV at ss_cold, 3.7 % below the reference at a tenth of the step, design notes, note 32) | extracted |
-| efficiency | 22 % (stretch 30 % at tt) | 38.0 % (tt), 42.2 % (ss_cold), 33.3 % (ff_hot), over whole limit cycles with the decap's stored energy: CI 0075c59 | extracted |
-| supply_current, tt | 0.8 mA | 0.330 mA: CI 0075c59 | extracted |
-| regulation_hv_stress / regulation_lv_stress | 3.3 V / 1.45 V | 2.34 / 1.30 V (tt), 2.10 / 1.21 V (ss_cold), 2.55 / 1.40 V (ff_hot): CI 0075c59 | extracted |
-| vout_trimmed, twelve points | 2.94 to 3.06 V | 2.9923 V (ff_hot, 1.08 V, 0 C) to 3.0156 V (ss_cold, 1.32 V, 0 C), all twelve points; the trimmed run at tt, 1.32 V, 100 C lost its count and ran as the 60-cycle deck (design notes, note 35): CI 0075c59 | extracted |
-| trim_mismatch, 8 samples at tt | -2 to 2 % | -0.498 to +0.540 %, all eight samples (samples 1 and 4: the untrimmed run, sample 6: the trimmed run ran as the 60-cycle deck): CI 0075c59 | extracted |
-| open_loop, ss_cold, 16 samples | mean - 3 sigma >= 0.1 V | 0.866 V mean, sigma 2.2 mV: 0.859 V, from nodes precharged near the open-loop output (design notes, note 30): CI 0075c59 | extracted |
-| switch_vgs_s1..s5, ss_cold (plan's 1.5 V) | >= 1.5 V | 1.758, 1.594, 1.598, 1.598, 1.731 V (nominal sample, the rows' figures; least of the 16 samples 1.748, 1.580, 1.589, 1.585, 1.729 V): CI 0075c59 | extracted |
-| s1_conduction_vgs | >= 0.9 V | 1.97 V (tt), 1.76 V (ss_cold): CI 0075c59 | extracted |
-| startup, ss_cold | <= 25 us | 6.96 us (settled, skipping in the final window; run ended at 10.33 us): CI 0075c59; 5.51 us (tt) and 5.26 us (ff_hot) in CI 520156e, the last run that simulated the whole start-up there | extracted |
-| startup_hv_stress (ss_cold) / startup_cut_hv_stress (tt, ff_hot; with S5's \|Vgs\|, DR14) | <= 3.3 V | 2.42 V (ss_cold, whole start-up); 2.98 V (tt), 3.25 V (ff_hot) in the first 2.5 us, peaking 2.17 us before the cut run's end (row startup_cut_peak_lead, 1 us): CI 0075c59 | extracted |
-| startup_cut_boost_rail / startup_cut_vout (DR15, tt and ff_hot) | >= 1.9 V / >= 1.0 V | 2.24 / 1.44 V (tt), 2.43 / 1.47 V (ff_hot) at the end of the cut run: CI 0075c59 | extracted |
-| core_open_loop (pump_core alone) | >= 3.1 V | 4.162 V (tt), 3.745 V (ss_cold), 4.497 V (ff_hot): `signoff run signoff/pump_core.toml` in CI 0075c59, SIGNOFF PASS (DRC, LVS, extraction; the layout fault caught) | extracted (layout) |
-| boost_rail, VB's minimum | >= 1.9 V (project row) | 2.175 V (tt), 1.961 V (ss_cold), 2.361 V (ff_hot): CI 0075c59 | extracted |
-| clkgen_window | >= 12 ns (project row) | 17.19 ns (tt), 11.87 ns (ss_cold, unmet, listed: at the default tolerance the bench had read 12.15 ns, note 32), 19.14 ns (ff_hot): CI 0075c59 | schematic (clkgen and boost; the core's caps estimated) |
-| clkgen_spacing (BST at 75 % of VB before PHI falls) | >= 1.5 ns | 2.37 ns (tt), 3.67 ns (ss_cold), 1.65 ns (ff_hot): CI 0075c59 | schematic (clkgen and boost; the core's caps estimated) |
-| divider_ratio / divider_step | 0.1 % / -3 to 3 % | 0.0018 / +0.41 % (tt), 0.0051 / -0.60 % (ss_cold), 0.0057 / +0.31 % (ff_hot): CI 0075c59 | schematic divider |
-| comparator_decision | <= 10 ns | 2.52 ns (tt), 3.27 ns (ss_cold), 3.49 ns (ff_hot): CI 0075c59 | schematic comparator |
-| model_agreement, efficiency of the compact model against the macro | <= 3 pp | 0.097 pp (tt: 38.05 against 37.95 %), 0.020 pp (ss_cold: 42.15 / 42.17 %), 0.033 pp (ff_hot: 33.29 / 33.26 %): CI 0075c59 | model; extracted |
-| logic_bench / logic_reset (Icarus, RTL and synthesised netlist) | 0 / 0 | 0 failures, 0 unknown outputs: CI 0075c59 | logic |
-| logic_setup_slack / logic_hold_slack / logic_route (stock OpenROAD flow, slow and fast Liberty, 5 % derate) | >= 0 ns / >= 0 ns / 0 | 38.86 ns (slow), 0.129 ns (fast), 0 violations: CI 0075c59 | routed controller |
+| function_tt / function, mean output, code 8 | 2.85 to 3.15 V / 2.76 to 3.33 V | 2.9989 V (tt), 2.9973 V (ss_cold), 3.0042 V (ff_hot): CI 2fc6409 | extracted |
+| ripple | 120 mV (stretch 60) | 64.3 mV (tt), 63.7 mV (ss_cold), 64.0 mV (ff_hot): CI 2fc6409; stretch unmet at all three (CI 0075c59, before clkgen's shorter gap and guard: 63.5, 66.7, 72.2 mV) | extracted |
+| efficiency | 22 % (stretch 30 % at tt) | 38.0 % (tt), 42.3 % (ss_cold), 33.3 % (ff_hot), over whole limit cycles with the decap's stored energy: CI 2fc6409 | extracted |
+| supply_current, tt | 0.8 mA | 0.330 mA: CI 2fc6409 | extracted |
+| regulation_hv_stress / regulation_lv_stress | 3.3 V / 1.45 V | 2.34 / 1.30 V (tt), 2.11 / 1.21 V (ss_cold), 2.55 / 1.40 V (ff_hot): CI 2fc6409 | extracted |
+| vout_trimmed, twelve points | 2.94 to 3.06 V | 2.9929 V (ff_hot, 1.08 V, 0 C) to 3.0142 V (ss_cold, 1.32 V, 0 C), all twelve points; the trimmed run at tt, 1.32 V, 100 C stopped on its time step and ran as the 60-cycle deck (design notes, note 37): CI 2fc6409 | extracted |
+| trim_mismatch, 8 samples at tt | -2 to 2 % | -0.513 to +0.472 %, all eight samples, none of them a fallback: CI 2fc6409 | extracted |
+| open_loop, ss_cold, 16 samples | mean - 3 sigma >= 0.1 V | 0.932 V mean, sigma 1.6 mV: 0.927 V, from each run's settled cycle (design notes, notes 38 and 40; CI 0075c59 read 0.859 V from a 40-cycle run 40 to 52 mV short of settled): CI 2fc6409 | extracted |
+| switch_vgs_s1..s5, ss_cold (plan's 1.5 V) | >= 1.5 V | 1.722, 1.570, 1.575, 1.572, 1.724 V (nominal sample, the rows' figures; least of the 16 samples 1.714, 1.556, 1.566, 1.559, 1.722 V): CI 2fc6409 | extracted |
+| s1_conduction_vgs | >= 0.9 V | 1.93 V (tt), 1.72 V (ss_cold): CI 2fc6409 | extracted |
+| startup, ss_cold | <= 25 us | 6.81 us (settled, skipping in the final window; run ended at 9.18 us): CI 2fc6409; 5.51 us at tt in the datasheet runs (tree f6f3be4); 5.26 us (ff_hot) in CI 520156e, the last run that simulated the whole start-up there | extracted |
+| startup_hv_stress (ss_cold) / startup_cut_hv_stress (tt, ff_hot; with S5's \|Vgs\|, DR14) | <= 3.3 V | 2.44 V (ss_cold, whole start-up); 2.99 V (tt), 3.25 V (ff_hot) in the first 2.5 us, peaking 2.17 us before the cut run's end (row startup_cut_peak_lead, 1 us): CI 2fc6409 | extracted |
+| startup_cut_boost_rail / startup_cut_vout (DR15, tt and ff_hot) | >= 1.9 V / >= 1.0 V | 2.24 / 1.44 V (tt), 2.43 / 1.47 V (ff_hot) at the end of the cut run: CI 2fc6409 | extracted |
+| core_open_loop (pump_core alone) | >= 3.1 V | 4.162 V (tt), 3.745 V (ss_cold), 4.497 V (ff_hot): `signoff run signoff/pump_core.toml` in CI 2fc6409, SIGNOFF PASS (DRC, LVS, extraction; the layout fault caught) | extracted (layout) |
+| boost_rail, VB's minimum | >= 1.9 V (project row) | 2.175 V (tt), 1.961 V (ss_cold), 2.361 V (ff_hot): CI 2fc6409 | extracted |
+| clkgen_window | >= 12 ns (project row) | 17.75 ns (tt), 12.58 ns (ss_cold), 19.60 ns (ff_hot): CI 2fc6409 (CI 0075c59 read 11.87 ns at ss_cold; design notes, note 36) | schematic (clkgen and boost; the core's caps estimated) |
+| clkgen_spacing (BST at 75 % of VB before PHI falls, gap, guard) | >= 1.5 ns | 2.11 ns (tt), 3.32 ns (ss_cold), 1.65 ns (ff_hot): CI 2fc6409; with the pump's light load, gap and guard 1.54 and 1.58 ns at ff_hot (note 36) | schematic (clkgen and boost; the core's caps estimated) |
+| divider_ratio / divider_step | 0.1 % / -3 to 3 % | 0.0018 / +0.41 % (tt), 0.0051 / -0.60 % (ss_cold), 0.0057 / +0.31 % (ff_hot): CI 2fc6409 | schematic divider |
+| comparator_decision | <= 10 ns | 2.52 ns (tt), 3.27 ns (ss_cold), 3.49 ns (ff_hot): CI 2fc6409 | schematic comparator |
+| model_agreement, efficiency of the compact model against the macro | <= 3 pp | 0.103 pp (tt: 38.11 against 38.01 %), 0.032 pp (ss_cold: 42.30 / 42.27 %), 0.013 pp (ff_hot: 33.36 / 33.35 %): CI 2fc6409 | model; extracted |
+| logic_bench / logic_reset (Icarus, RTL and synthesised netlist) | 0 / 0 | 0 failures, 0 unknown outputs: CI 2fc6409 | logic |
+| logic_setup_slack / logic_hold_slack / logic_route (stock OpenROAD flow, slow and fast Liberty, 5 % derate) | >= 0 ns / >= 0 ns / 0 | 38.86 ns (slow), 0.129 ns (fast), 0 violations: CI 2fc6409 | routed controller |
 
 The sign-off's report labels these figures "schematic" since the macro as a whole has no
 layout; its run folders' netlists hold pump_core as extracted by Magic, and it notes the
 other blocks as "simulated from the SPICE netlist, with no layout extracted".
 
 Crossings (`make crossings`, doc/crossings.md, the macro configuration with the extracted
-core, run on the tree committed as 9c5b1ee): every block's rows hold at slow transistors with
-fast passives (1.08 V, 0 C), fast at 1.08 V and 100 C, and fast at 1.32 V and 100 C with slow
-passives; the least margins are boost_rail 1.940 V (x_ss_cold_bcs and x_ff_hot_low, against
-1.9 V; design notes, note 15) and clkgen_spacing 1.836 ns at x_ff_hot_wcs (1.5 ns). Those
-block benches ran at the default tolerance then (note 32), and the crossings were not run
-again.
+core, run on the tree committed as dedd167, with the gap and guard of design note 36 and
+every block deck at reltol 1e-4): every block's rows hold at slow transistors with fast
+passives (1.08 V, 0 C), fast at 1.08 V and 100 C, and fast at 1.32 V and 100 C with slow
+passives; the least margins are boost_rail 1.942 V (x_ss_cold_bcs and x_ff_hot_low, against
+1.9 V; design notes, note 15) and clkgen_spacing 1.846 ns at x_ff_hot_wcs (1.5 ns); the
+conduction window is 13.87 ns or more (12 ns).
 
 The drawn core (doc/pump_core_layout.png): 196.0 um x 233.8 um = 45,832 um2; DRC: no
 violation (the kit's deck; density and antenna rules not run), LVS: 41 devices and 7 ports
-match (`signoff run signoff/pump_core.toml` in CI 520156e); `make rules` (own
+match (`signoff run signoff/pump_core.toml` in CI 2fc6409); `make rules` (own
 LU.b and wide-metal spacing measures): no violation.
 
 ## Sign-off
@@ -185,8 +185,13 @@ The levers of the architecture (section Simulation cost), each held against its 
 | the whole start-up at ss_cold only, a run cut at 2.5 us at tt and ff_hot (note 33) | startup, startup_cut | the whole run, which the cut run is up to its end | hv_vmax, lv_vmax and S5's figures to the digit; the stress peaks at 0.33 us and falls after it | yes |
 | the controller's event-driven view (note 31) | startup, headroom, trim | the transistor view (gear) | within the tolerances but headroom's vout_margin (-1.5 mV); 1.55 times faster; with trapezoidal integration its co-simulation fell behind ngspice's time in 2 of 7 runs (an error) | no: every bench keeps the transistor view |
 | the datasheet's waveforms only in its own runs | regulation, startup | - | disk only: sign-off runs write no waveform file (signoff/datasheet/gaterail.toml, `make datasheet-runs`) | yes |
+| a count run that stops once, on an in-deck counter of SKIP's falls, with no resume (note 37) | trim | the stop-and-resume count run, at tt (four points, six samples) | samples 1, 4 and 6 no longer fall back to the 60-cycle deck; the trimmed run at tt, 1.32 V, 100 C still does (its time step collapses at node vref at 0.325 us, before any stop) | yes |
+| a headroom start that lands on the settled cycle, 22 cycles in place of 40 (notes 38, 40) | headroom | runs of the same deck to 6.025 us (tree before note 36) and to 60 cycles (after it), at tt and ss_cold; two samples at ss_cold against 6.025 us (before note 36) | vout_margin within 0.1 mV, \|Vgs\| within 4.1 mV, stress within 1 mV; the 40-cycle run had read the output 40 to 52 mV low | yes |
+| the model bench's open-loop run from its settled cycle, 30 cycles in place of 40 (note 38) | model | runs of the same deck to 6 us at the three corners (tree before note 36) | vout_ol within 0.6 mV; not run again after note 36 | yes |
+| the start-up run ends 2 us after the first skip, with a 1 us final window, in place of 3 and 2 us (note 39) | startup | the same run judged at 3 us, at ss_cold | t_settle 0.0002 us apart, the regulated mean 0.6 mV | yes |
+| trapezoidal integration with xmu = 0.49 (note 37) | - | trapezoidal integration, regulation at tt and ff_hot, the block benches at ss_cold | within 0.03 points and 0.02 ns; 0.4 % fewer iterations; the trim point's collapse moved from 0.325 to 1.879 us, not cured | no |
 
-Cost table, clean-clone CI run of 0075c59 (eight cores, up to eight simulations at a time;
+Cost table, clean-clone CI run of 2fc6409 (eight cores, up to eight simulations at a time;
 generated by `python3 tools/cost_table.py --by-corner build/signoff/gaterail` in that run's
 clone: one row a bench and corner, the samples and points of a corner together; start and end
 in seconds of the sign-off's queue from its first run; the faults' runs, made in copies of the
@@ -194,60 +199,62 @@ project, are not in it; the same run a row: doc/cost_table.md):
 
 | bench | corner | runs | decks | cycles | points a cycle | iterations a cycle | tran s | first start s | last end s |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|
-| trim | tt | 12 | 23 | 855.5 | 362 | 1904 | 6422.7 | 0 | 1815 |
-| trim | ss_cold | 4 | 8 | 381.6 | 349 | 1850 | 1962.4 | 0 | 843 |
-| regulation | tt | 1 | 1 | 60.0 | 363 | 1909 | 310.8 | 0 | 313 |
-| regulation | ff_hot | 1 | 1 | 60.0 | 348 | 1794 | 284.1 | 0 | 286 |
-| regulation | ss_cold | 1 | 1 | 60.0 | 390 | 2123 | 338.5 | 0 | 341 |
-| trim | ff_hot | 4 | 8 | 314.5 | 381 | 2007 | 1869.1 | 421 | 967 |
-| headroom | ss_cold | 17 | 17 | 680.0 | 507 | 2858 | 5346.6 | 999 | 2480 |
-| startup | ss_cold | 1 | 1 | 206.6 | 490 | 2751 | 1492.3 | 1821 | 3315 |
-| model | tt | 1 | 5 | 176.0 | 428 | 2322 | 637.8 | 1892 | 2537 |
-| model | ss_cold | 1 | 5 | 176.0 | 428 | 2392 | 672.6 | 1973 | 2654 |
-| model | ff_hot | 1 | 5 | 176.0 | 423 | 2249 | 612.4 | 1994 | 2613 |
-| logic | tt | 1 | 0 | no ngspice deck | | | | 2037 | 2037 |
-| flow | tt | 1 | 0 | no ngspice deck | | | | 2037 | 2076 |
-| startup_cut | tt | 1 | 1 | 50.0 | 530 | 2940 | 437.1 | 2061 | 2500 |
-| startup_cut | ff_hot | 1 | 1 | 50.0 | 522 | 2826 | 421.7 | 2071 | 2494 |
-| headroom | tt | 1 | 1 | 40.0 | 524 | 2882 | 343.8 | 2076 | 2422 |
-| clkgen | tt | 1 | 1 | 28.1 | 478 | 2766 | 76.2 | 2422 | 2499 |
-| clkgen | ss_cold | 1 | 1 | 28.1 | 453 | 2698 | 73.0 | 2480 | 2554 |
-| clkgen | ff_hot | 1 | 1 | 28.1 | 486 | 2773 | 74.2 | 2494 | 2569 |
-| comparator | tt | 1 | 1 | 39.5 | 535 | 1381 | 11.2 | 2499 | 2511 |
-| comparator | ss_cold | 1 | 1 | 39.5 | 530 | 1326 | 10.9 | 2500 | 2511 |
-| comparator | ff_hot | 1 | 1 | 39.5 | 541 | 1473 | 11.8 | 2511 | 2523 |
-| divider | tt | 1 | 1 | 14.0 | 295 | 870 | 6.7 | 2511 | 2522 |
-| divider | ss_cold | 1 | 1 | 14.0 | 290 | 844 | 6.4 | 2522 | 2534 |
-| divider | ff_hot | 1 | 1 | 14.0 | 297 | 900 | 6.9 | 2523 | 2534 |
-| boost | tt | 1 | 1 | 23.2 | 353 | 1532 | 14.8 | 2534 | 2549 |
-| boost | ss_cold | 1 | 1 | 23.2 | 329 | 1427 | 13.9 | 2534 | 2549 |
-| boost | ff_hot | 1 | 1 | 23.2 | 366 | 1605 | 15.3 | 2537 | 2553 |
+| trim | ss_cold | 4 | 8 | 379.7 | 349 | 1851 | 1782.1 | 0 | 761 |
+| trim | tt | 12 | 20 | 789.5 | 362 | 1908 | 3927.9 | 0 | 1228 |
+| regulation | ff_hot | 1 | 1 | 60.0 | 353 | 1822 | 271.9 | 0 | 274 |
+| regulation | ss_cold | 1 | 1 | 60.0 | 385 | 2096 | 316.7 | 0 | 320 |
+| regulation | tt | 1 | 1 | 60.0 | 363 | 1902 | 286.4 | 0 | 289 |
+| trim | ff_hot | 4 | 8 | 313.7 | 383 | 2007 | 1621.2 | 402 | 870 |
+| headroom | ss_cold | 17 | 17 | 374.0 | 475 | 2652 | 2509.4 | 870 | 1545 |
+| startup | ss_cold | 1 | 1 | 183.6 | 498 | 2801 | 1218.6 | 1252 | 2472 |
+| model | tt | 1 | 5 | 166.0 | 422 | 2269 | 532.1 | 1265 | 1805 |
+| model | ss_cold | 1 | 5 | 166.0 | 420 | 2335 | 555.1 | 1316 | 1879 |
+| model | ff_hot | 1 | 5 | 166.0 | 418 | 2205 | 505.8 | 1340 | 1852 |
+| logic | tt | 1 | 0 | no ngspice deck | | | | 1355 | 1356 |
+| flow | tt | 1 | 0 | no ngspice deck | | | | 1356 | 1394 |
+| startup_cut | tt | 1 | 1 | 50.0 | 527 | 2906 | 368.3 | 1369 | 1739 |
+| startup_cut | ff_hot | 1 | 1 | 50.0 | 520 | 2802 | 333.8 | 1377 | 1712 |
+| headroom | tt | 1 | 1 | 22.0 | 492 | 2692 | 143.8 | 1394 | 1540 |
+| clkgen | tt | 1 | 1 | 28.1 | 473 | 2708 | 69.4 | 1540 | 1610 |
+| clkgen | ss_cold | 1 | 1 | 28.1 | 448 | 2689 | 68.2 | 1545 | 1614 |
+| clkgen | ff_hot | 1 | 1 | 28.1 | 478 | 2702 | 69.1 | 1610 | 1680 |
+| comparator | tt | 1 | 1 | 39.5 | 535 | 1381 | 10.5 | 1614 | 1625 |
+| comparator | ss_cold | 1 | 1 | 39.5 | 530 | 1326 | 10.0 | 1625 | 1636 |
+| comparator | ff_hot | 1 | 1 | 39.5 | 541 | 1473 | 11.1 | 1636 | 1647 |
+| divider | tt | 1 | 1 | 14.0 | 295 | 870 | 6.2 | 1647 | 1658 |
+| divider | ss_cold | 1 | 1 | 14.0 | 290 | 844 | 6.1 | 1658 | 1669 |
+| divider | ff_hot | 1 | 1 | 14.0 | 297 | 900 | 6.5 | 1669 | 1680 |
+| boost | tt | 1 | 1 | 23.2 | 353 | 1532 | 13.7 | 1680 | 1694 |
+| boost | ss_cold | 1 | 1 | 23.2 | 329 | 1427 | 13.0 | 1680 | 1693 |
+| boost | ff_hot | 1 | 1 | 23.2 | 366 | 1605 | 14.4 | 1693 | 1708 |
 
-- Transient analysis summed: 21473 s over 90 of 90 ngspice runs; over the budget of 12,000 s.
-- Longest run in the queue: startup ss_cold, 1494 s (from 1821 s to 3315 s), 1492 s of transient analysis.
-- Most transient analysis in one run: startup ss_cold, 1492 s (from 1821 s to 3315 s in the queue).
-- Wall time, first start to last end: 3315 s (55.2 min); over the 30 minutes on eight cores (the folder does not say how many cores the run had).
+- Transient analysis summed: 14671 s over 87 of 87 ngspice runs; over the budget of 12,000 s.
+- Longest run in the queue: startup ss_cold, 1220 s (from 1252 s to 2472 s), 1219 s of transient analysis.
+- Most transient analysis in one run: startup ss_cold, 1219 s (from 1252 s to 2472 s in the queue).
+- Wall time, first start to last end: 2472 s (41.2 min); over the 30 minutes on eight cores (the folder does not say how many cores the run had).
 - Runs with no ngspice deck (in the queue, not in the sums): logic tt, flow tt.
 
-Against the budget of the architecture (design review DR17, DR18): not met (listed in signoff/pending as
-sim_speed_dr16, with these figures):
-- transient analysis summed: 21,473 s against 12,000 s (CI 520156e: 28,400 s, -24 %). Trim
-  is 10,254 s of it (48 %: 35 count runs of 38 to 53 cycles and the four 60-cycle runs of
-  the fallback), headroom 5,690 s (27 %, 17 open-loop runs of 40 cycles at 2,860 Newton
-  iterations a cycle), the model bench 1,923 s, the start-up at ss_cold 1,492 s, regulation
-  933 s, the cut start-ups 859 s, the block benches 325 s.
-- wall time: the sign-off's queue ran 3315 s (55 minutes); CI, from clone to exit, 3367 s
-  (56 minutes; CI 520156e: 75). The start-up at ss_cold started at 1821 s, behind every trim
-  and headroom run, and ended last, at 3315 s (1492 s of transient analysis, 7.2 s a cycle).
-- the average Newton iteration took 2.5 ms over the run's 8.58 million: on two cores the
-  sign-off alone would take about 3 hours (an estimate from those counts, not run), over the
-  120 minutes.
-- DR16's 2 s a clock cycle: regulation at tt 5.2 s a cycle (trapezoidal, 1909 iterations a
-  cycle), start-up at ss_cold 7.2 s.
+Against the budget of the architecture (design review DR17, DR18): not met (listed in
+signoff/pending as sim_speed_dr16, with these figures):
+- transient analysis summed: 14,671 s against 12,000 s (CI 0075c59: 21,473 s; CI 520156e:
+  28,400 s). Trim is 7,331 s of it (50 %: 34 count runs of 37 to 53 cycles, one that
+  stopped on its time step after 6.5 cycles and its 60-cycle fallback), headroom 2,653 s (18 runs of 22 cycles at some 2,650 Newton iterations a cycle),
+  the model bench 1,593 s, the start-up at ss_cold 1,219 s, regulation 875 s, the cut
+  start-ups 702 s, the block benches 298 s.
+- wall time: the sign-off's queue ran 2472 s (41 minutes); CI, from clone to exit, 2524 s
+  (42 minutes; CI 0075c59: 56, CI 520156e: 75). The start-up at ss_cold started at 1252 s,
+  behind every trim and headroom run, and ended last, at 2472 s (1219 s of transient
+  analysis, 6.6 s a cycle).
+- the average Newton iteration took 2.2 ms over the run's 6.73 million: on two cores the
+  sign-off alone would take about 2 hours (an estimate from those counts, not run), at the
+  limit of CI's 120 minutes.
+- DR16's 2 s a clock cycle: regulation at tt 4.8 s a cycle (trapezoidal, 1902 iterations a
+  cycle), start-up at ss_cold 6.6 s.
 What would close it (not done): the event view of the controller (1.55 times faster in
 every bench that takes it, note 31) once its co-simulation does not fall behind ngspice's
-time; a headroom bench that starts settled (its precharge re-derived, architecture, section
-Ripple) and needs a shorter run; and the next levers sized from this table.
+time; fewer of the trim bench's duplicate runs (the four points of a corner each simulate
+the same untrimmed deck at the trim point: 9 of its 36 runs, some 1,900 s); and the start-up
+at ss_cold earlier in the sign-off's queue, which the order of the locked rows sets.
 
 ## Documents
 
@@ -259,7 +266,7 @@ Ripple) and needs a shorter run; and the next levers sized from this table.
 - doc/design_review.rst: the review table, DR1 to DR4, the second review's case 1, DR12 to
   DR18 and DR21.
 - doc/crossings.md: the crossings' figures (generated by tools/crossings.py).
-- doc/cost_table.md: the cost of every ngspice run of CI 0075c59 (generated by
+- doc/cost_table.md: the cost of every ngspice run of CI 2fc6409 (generated by
   tools/cost_table.py).
 - doc/curves_check.md: the model's curves against the whole macro at tt (generated by
   tools/curves_check.py, `make curves-check`).
@@ -308,8 +315,17 @@ eight cores):
   name such a run in the trim table, and one list of saved nodes serves the regulation, startup
   and startup_cut decks (those three benches, run again with it at tt, tt and ss_cold, read
   CI 0075c59's figures and iterations to the digit); their tests run, CI was not run again.
+- 2fc6409 (clkgen's gap and guard shortened, note 36; trim count runs that stop once, note
+  37; the headroom bench and the model bench's open-loop run from their settled cycle, notes
+  38 and 40; the start-up run 2 us past its first skip, note 39): green, exit 0, after 2524 s
+  (42 minutes): gaterail SIGNOFF PASS (every spec item, clkgen_window 12.58 ns at ss_cold;
+  the three planted faults caught; the stretch ripple row printed as missed, 64.3 mV at tt),
+  pump_core SIGNOFF PASS (DRC, LVS, extraction, core_open_loop, the planted layout fault
+  caught). One trim run fell back to the 60-cycle deck (tt, 1.32 V, 100 C, its time step at
+  node vref, note 37). Later commits change documents, this README, signoff/pending's own
+  rows and the datasheet's plots; CI was not run again.
 The sign-off queues its runs in the order of the rows, the locked ones first (seen in the run
-folders' times of CI 1140dd0): the
-regulation runs, the trim runs, the headroom samples, then the start-up at ss_cold. On two
-cores a whole run takes about 3 hours, estimated from the iteration counts of CI 0075c59
-(not run on two cores) (see Simulation speed).
+folders' times of CI 1140dd0 and 2fc6409): the regulation runs, the trim runs, the headroom
+samples, then the start-up at ss_cold. On two cores a whole run takes about 2 hours,
+estimated from the iteration counts of CI 2fc6409 (not run on two cores; see Simulation
+speed).
