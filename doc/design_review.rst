@@ -104,10 +104,12 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
        klu, looser tolerances and a looser truncation test were tried and dropped (design
        notes, notes 17 and 20); then the levers of DR17 and DR18: trapezoidal integration
        (21 % fewer Newton iterations a cycle), trim runs that stop on a count, the cut
-       start-up (notes 32 to 35). 2 s a cycle is not reached (unmet).
-     - README, sections Simulation speed and CI: clean-clone CI run of 0075c59, 21,473 s of
-       transient analysis (CI 520156e: 28,400 s) and 56 minutes on eight cores (75);
-       regulation at tt 5.2 s a cycle with other runs on the machine (unmet; listed in
+       start-up (notes 32 to 35); a count run with one stop, the headroom and model
+       open-loop runs from their settled cycle, a shorter start-up tail (notes 37 to 40).
+       2 s a cycle is not reached (unmet).
+     - README, sections Simulation speed and CI: clean-clone CI run of 2fc6409, 14,671 s of
+       transient analysis (CI 0075c59: 21,473 s; CI 520156e: 28,400 s) and 42 minutes on
+       eight cores (56; 75); regulation at tt 4.8 s a cycle (unmet; listed in
        signoff/pending as sim_speed_dr16).
    * - DR17
      - The levers as first listed could not reach the 12,000 s budget: trim runs cut to three
@@ -119,10 +121,13 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
        the untrimmed run's own code and point is not simulated again; the event view keeps the
        clock gate and drives T0..T3, BOOSTEN and READY through kit buffers (208 controller
        devices become 44; built and compared, not taken, note 31); trapezoidal integration in
-       every bench, at reltol 1e-4 in the block decks too (design notes, notes 31 to 35).
-     - README, section Simulation speed: the cost table of CI 0075c59 (tools/cost_table.py),
-       21,473 s of transient analysis against 12,000 s (CI 520156e: 28,400 s): unmet, listed
-       in signoff/pending as sim_speed_dr16.
+       every bench, at reltol 1e-4 in the block decks too (design notes, notes 31 to 35); the
+       count run stops once on an in-deck counter, so three of the four fallbacks of CI
+       0075c59 are gone (note 37); the headroom bench starts on its settled cycle and runs 22
+       cycles in place of 40 (notes 38, 40).
+     - README, section Simulation speed: the cost table of CI 2fc6409 (tools/cost_table.py),
+       14,671 s of transient analysis against 12,000 s (CI 0075c59: 21,473 s; CI 520156e:
+       28,400 s): unmet, listed in signoff/pending as sim_speed_dr16.
    * - DR18
      - CI's 30 minutes are set by one start-up run, which starts behind the trim and
        headroom runs.
@@ -131,10 +136,11 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
        (benches/startup_cut.sp) holds the stress, prints when it peaked (0.33 us) and fails a
        peak less than 1 us before its end (row startup_cut_peak_lead). The start-up at ss_cold
        still starts behind every trim and headroom run (the sign-off queues the runs in the
-       order of the locked rows) and sets the wall time.
-     - README, sections Simulation speed and CI: CI 0075c59 took 56 minutes on eight cores
-       (30 planned; unmet); the start-up at ss_cold ran from 1821 to 3315 s of the queue
-       (1492 s of transient analysis).
+       order of the locked rows) and sets the wall time; it now ends 2 us after its first
+       skip (note 39), and the trim and headroom runs before it are shorter.
+     - README, sections Simulation speed and CI: CI 2fc6409 took 42 minutes on eight cores
+       (30 planned; unmet; CI 0075c59: 56); the start-up at ss_cold ran from 1252 to 2472 s
+       of the queue (1219 s of transient analysis).
    * - DR21
      - The event view was to be checked where it does not run (regulation), the Liberty has
        no corner of the sign-off's own, and an unknown state could reach the clock gate and the
