@@ -190,7 +190,7 @@ The levers of the architecture (section Simulation cost), each held against its 
 | the datasheet's waveforms only in its own runs | regulation, startup | - | disk only: sign-off runs write no waveform file (signoff/datasheet/gaterail.toml, `make datasheet-runs`) | yes |
 | a count run that stops once, on an in-deck counter of SKIP's falls, with no resume (note 37) | trim | the stop-and-resume count run, at tt (four points, six samples) | samples 1, 4 and 6 no longer fall back to the 60-cycle deck; the trimmed run at tt, 1.32 V, 100 C still does (its time step collapses at node vref at 0.325 us, before any stop) | yes |
 | a headroom start that lands on the settled cycle, 22 cycles in place of 40 (notes 38, 40) | headroom | runs of the same deck to 6.025 us (tree before note 36) and to 60 cycles (after it), at tt and ss_cold; two samples at ss_cold against 6.025 us (before note 36) | vout_margin within 0.1 mV, \|Vgs\| within 4.1 mV, stress within 1 mV; the 40-cycle run had read the output 40 to 52 mV low | yes |
-| the model bench's open-loop run from its settled cycle, 30 cycles in place of 40 (note 38) | model | runs of the same deck to 6 us at the three corners (tree before note 36) | vout_ol within 0.6 mV; not run again after note 36 | yes |
+| the model bench's open-loop run from its settled cycle, 30 cycles in place of 40 (note 38) | model | runs of the same deck to 6 us at the three corners (tree before note 36); to 3 us on the tree of CI 2fc6409 (note 40) | vout_ol within 0.6 mV before note 36; 0.8, 1.3 and 1.8 mV low after it (its start not re-fitted; vout_ol is printed beside the model, no row reads it) | yes |
 | the start-up run ends 2 us after the first skip, with a 1 us final window, in place of 3 and 2 us (note 39) | startup | the same run judged at 3 us, at ss_cold | t_settle 0.0002 us apart, the regulated mean 0.6 mV | yes |
 | trapezoidal integration with xmu = 0.49 (note 37) | - | trapezoidal integration, regulation at tt and ff_hot, the block benches at ss_cold | within 0.03 points and 0.02 ns; 0.4 % fewer iterations; the trim point's collapse moved from 0.325 to 1.879 us, not cured | no |
 

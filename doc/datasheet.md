@@ -232,9 +232,9 @@ current).
 
 Run: CI 2fc6409 (the model bench at each corner; macro and open-loop deck with the core
 extracted). The open-loop deck now starts on its settled cycle and runs 30 cycles (design
-notes, note 38); its start was fitted before clkgen's gap and guard were shortened and was
-not checked again after (note 40), so the transistors' open-loop figure may read a few mV
-low. CI 0075c59, for comparison: model_agreement 0.097 / 0.020 / 0.033 pp, ripple, model /
+notes, note 38); its start was fitted before clkgen's gap and guard were shortened, and
+against runs of 60 cycles on the tree of CI 2fc6409 it reads 0.8, 1.3 and 1.8 mV low at tt,
+ss_cold and ff_hot (note 40). CI 0075c59, for comparison: model_agreement 0.097 / 0.020 / 0.033 pp, ripple, model /
 macro, 64.4 / 63.5, 52.0 / 66.7 and 64.2 / 72.2 mV.
 
 | figure | tt | ss_cold | ff_hot | unit |

@@ -845,6 +845,11 @@ name the run that made them; each says whether it is schematic or extracted.
   (tt) and -4.1 mV (ss_cold, the boost rail's tail, as in note 38); hv_vmax within 0.1 mV,
   lv_vmax within 0.6 mV; vout_slope 2.2 and 4.6 mV/us. Samples 1 and 2 at ss_cold
   (`--samples 2`): 0.93077 to 0.93145 V, slope 3.2 to 4.7 mV/us; their own long runs were
-  not made. The model bench's open-loop start (note 38) was not corrected or run again
-  with note 36's clkgen: its vout_ol may now read a few mV below its settled value (it is
-  printed beside the model, and no row reads it).
+  not made. The model bench's open-loop start (note 38) was not corrected for note 36's
+  clkgen. Checked after the clean-clone CI run of 2fc6409 (`signoff sim
+  signoff/gaterail.toml model --corner C` on that tree with the open-loop deck run to 3 us
+  and its mean over the last 0.5 us, a scratch copy, not committed): vout_ol 4.39612 /
+  3.92578 / 4.78123 V at tt / ss_cold / ff_hot against that CI's 30-cycle 4.39528 /
+  3.92452 / 4.77947 V: 0.8, 1.3 and 1.8 mV low, over the 1 mV that the architecture names
+  for vout_mean. vout_ol is printed beside the model (63 to 81 mV above it) and no row
+  reads it; the start is not re-fitted yet.
