@@ -11,7 +11,9 @@ headroom: open-loop output at 50 uA into 10 pF, skipping held off
 * over their last 0.5 us; tt, ss_cold and two samples at ss_cold) this window
 * reads vout_margin within 0.5 mV, each |Vgs| within 4.5 mV and the stress
 * within 1 mV; ss_cold sets it, where the boost rail and the |Vgs| with it
-* settle by about cycle 18 (design notes, note 38). The 40-cycle run from the
+* settle by about cycle 18 (design notes, note 38). With clkgen's shorter gap
+* and guard the levels were corrected (dpo): vout_margin within 0.1 mV of
+* 60-cycle runs at tt and ss_cold (note 40). The 40-cycle run from the
 * old start read the output 40 to 52 mV low, VOUT still rising at 0.08 to
 * 0.1 V/us.
 .include benches/macro_sources.inc

@@ -23,7 +23,6 @@ VTM tsec 0 pwl(0 0 1 1)
 save v(vout) v(vdd) i(vdd) v(tsec) v(xdut.skip) v(rcount)
 let t_from = @vtf[dc]
 let n_edges = 5
-let t_max = 4.025e-6
 .include benches/count_run.inc
 let cycles = t_end/50e-9
 .include benches/profile.inc

@@ -3,7 +3,8 @@ model open loop: clkgen, boost and pump core clocked every cycle, 50 uA into 10 
 * drive run's blocks with VOUT loaded as the headroom bench loads it (10 pF,
 * 50 uA, and the divider's current at that level as iload_div). Prints
 * vout_ol (V), the mean over its last 10 cycles (1 to 1.5 us): within 0.6 mV
-* of the 6 us runs at each corner.
+* of the 6 us runs at each corner on the tree before clkgen's shorter gap and
+* guard; after them, not re-fitted, 0.8 to 1.8 mV below 3 us runs (note 40).
 * The nodes start where the run lands on its settled cycle (the headroom
 * bench's way, benches/precharge_open.inc; design notes, note 38): the boost
 * rail climbs from VDD over the first 5 (tt, ff_hot) to 15 (ss_cold) cycles,
