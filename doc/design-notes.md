@@ -685,7 +685,7 @@ name the run that made them; each says whether it is schematic or extracted.
   its 1.45 ns edges into 16.5 pF) is 2.0 to 2.7 times slower at ss_cold, so each tenth of a
   ns of margin at ff_hot cost two to three at ss_cold.
 - Fix: Df 80 um and Dg 75 um (circuits/clkgen.sp). `signoff sim signoff/gaterail.toml
-  clkgen --corner C` at each corner, this round, old / new:
+  clkgen --corner C` at each corner (schematic: clkgen and boost), this round, old / new:
 
   | corner | window t_win1 (ns) | least spacing, heavy (ns) | gap / guard, light (ns) | own current (uA) |
   |---|---|---|---|---|
@@ -703,7 +703,8 @@ name the run that made them; each says whether it is schematic or extracted.
   of the commit that recorded them, this round; every block deck at reltol 1e-4 now):
   every row met; window 13.87 / 17.83 / 18.83 ns and least spacing 3.01 / 2.18 / 1.85 ns
   at x_ss_cold_bcs / x_ff_hot_low / x_ff_hot_wcs.
-- The macro, `signoff sim signoff/gaterail.toml regulation --corner C`, this round, against
+- The macro (core extracted), `signoff sim signoff/gaterail.toml regulation --corner C`,
+  this round, against
   the clean-clone CI run of 0075c59: at ss_cold 2.9973 V (2.9998), ripple 63.66 mV (66.7),
   efficiency 42.27 % (42.17); at tt 2.9989 V (3.0000), ripple 64.33 mV (63.5), efficiency
   38.01 % (37.95). The wider window moves more charge a cycle at ss_cold.
@@ -722,7 +723,8 @@ name the run that made them; each says whether it is schematic or extracted.
   zero into extra counts. Known-answer tests (tests/test_measures.py): the nth fall after
   t_from at 5 ns and at 0.5 ns steps with 50 ps edges under trapezoidal integration, no
   SKIP, too few edges, and runts from 1.2 V to 0.6 V that count half an edge each.
-- Run (`signoff sim signoff/gaterail.toml trim --corner tt --samples 6`, this round, tree
+- Run (macro, core extracted; `signoff sim signoff/gaterail.toml trim --corner tt
+  --samples 6`, this round, tree
   of a54eb1d, with the gap and guard of note 36): samples 1 to 6 and the four tt points
   stopped on their fifth edge after 36 to 44 clock cycles, samples 1, 4 and 6 with no
   fallback; vout_mean between 2.985 V and 3.011 V. The trimmed run at tt, 1.32 V, 100 C
@@ -745,7 +747,7 @@ name the run that made them; each says whether it is schematic or extracted.
   ss_cold and 0.075 V/us at tt in CI 520156e, datasheet note 1), and its 17 runs of 40
   cycles took 5,690 s of transient analysis in CI 0075c59, 27 % of that CI's (README,
   section Simulation speed). The same deck run to 6.025 us, figures over its last 0.5 us
-  (`signoff sim` with a scratch copy of benches/headroom.sp, .tran and window moved and a
+  (macro, core extracted; `signoff sim` with a scratch copy of benches/headroom.sp, .tran and window moved and a
   line that writes the waveforms, not committed; nominal samples, tree of a718eef; 120
   cycles, 885 s and 876 s of transient analysis): vout_margin 1.3886 V at tt and 0.9181 V
   at ss_cold, VOUT moving -0.08 and -0.01 mV/us, against 1.348 V (CI 520156e) and 0.866 V
@@ -817,7 +819,8 @@ name the run that made them; each says whether it is schematic or extracted.
   the comparator's first skip: 1 us for the loop's first limit cycles and a final window
   of 2 us for the regulated mean, against which t_settle is read.
 - Lever (architecture, section Simulation cost): 2 us past the first skip with a final
-  window of 1 us (20 clock cycles, some four limit cycles). Held against the whole run:
+  window of 1 us (20 clock cycles, some four limit cycles). Held against the whole run
+  (macro, core extracted):
   `signoff sim signoff/gaterail.toml startup --corner ss_cold`, this round, the tree of
   f6f3be4 (note 36's clkgen) with lines added to the deck that judge the same waveform a
   second time as if the run had ended 2 us after the first skip (not committed): t_settle
@@ -831,7 +834,8 @@ name the run that made them; each says whether it is schematic or extracted.
 
 ### 40. The headroom start after clkgen's shorter gap and guard
 - Seen: note 38's start was fitted on the tree before note 36. With the shorter gap and
-  guard the settled open-loop output rose, and the 22-cycle run (`signoff sim
+  guard the settled open-loop output rose, and the 22-cycle run (macro, core extracted;
+  `signoff sim
   signoff/gaterail.toml headroom --corner C --samples 0`, tree of 8fd64af, this round)
   read vout_margin 1.3959 V at tt and 0.9281 V at ss_cold, against 1.4002 V and 0.93136 V
   from the same start run 60 cycles with the window over its last 4 cycles (a scratch copy
