@@ -21,7 +21,8 @@ and met at its corners in CI, and both configurations sign off (SIGNOFF PASS; Re
 CI 2fc6409). Listed in signoff/pending as not met: the stretch ripple of 60 mV (printed by the
 sign-off as a missed stretch row: 63.7 to 64.3 mV), and the simulation cost's budget of design
 review DR16 to DR18 (12,000 s of transient analysis and 30 minutes on eight cores: 14,671 s and
-42 minutes).
+42 minutes); listed as not built: divider_step at codes 0 and 15 (the row reads code 8), and
+design review DR19, DR20, DR22 (a power-on reset) and DR23 (an output short).
 
 ## Block diagram
 
@@ -123,10 +124,10 @@ LU.b and wide-metal spacing measures): no violation.
 `signoff run` on each configuration in signoff/ (gaterail.toml, kind models, the whole macro;
 pump_core.toml, kind analog, the drawn core). Its last line is the verdict, and only SIGNOFF
 PASS is signed off. Rows and parts not yet met or built are listed in signoff/pending with
-their reasons; a failing check listed there makes the verdict SIGNOFF OPEN at best. The two
-listed now are figures that no check fails on: the stretch ripple (the sign-off prints it as
-a missed stretch row) and the simulation cost, so both configurations sign off PASS
-(CI 2fc6409).
+their reasons; a failing check listed there makes the verdict SIGNOFF OPEN at best. None
+listed now is a check that fails: the stretch ripple (the sign-off prints it as a missed
+stretch row), the simulation cost, and parts not built yet (divider_step at codes 0 and 15,
+review findings DR19, DR20, DR22, DR23), so both configurations sign off PASS (CI 2fc6409).
 
 ## Commands
 

@@ -309,6 +309,10 @@ From signoff/pending and CI 2fc6409:
 - Simulation cost (design review DR16 to DR18): 14,671 s of transient analysis against
   12,000 s and 42 minutes on eight cores against 30 in CI 2fc6409; 4.8 s a clock cycle
   (regulation, tt) against 2 s (README, section Simulation speed).
+- Not built yet (signoff/pending): FB's step at codes 0 and 15 (the row reads code 8; code
+  15 at ss_cold read -5.5 % in design notes, note 7); a power-on reset (with EN high while
+  VDD ramps, the held code and READY are not reset: design review DR22); protection from an
+  output short (4.19 V across S4 at ff_hot, and READY stays high: DR23).
 - The compact model's ripple runs 16 % below the transistors' at ss_cold in CI 2fc6409
   (section Compact model), and its switch resistance fits negative at tt and ff_hot; no row
   holds either.
