@@ -1,9 +1,15 @@
-* Worst lv device voltage (.control lines, included after run). The lv
-* devices have their other terminals at VSS or VDD or between them, so a node
-* N stresses them by at most |V(N)| (to VSS) or |V(VDD) - V(N)| (to VDD), at
-* the same instant; the figure lv_vmax is the largest of these over the nodes
-* below and over the window [tm0, tm1], and never less than VDD itself (the
-* devices across the rails). Nodes, chosen where a capacitor or a resistor
+* Worst lv device voltage at the listed nodes (.control lines, included after
+* run). A listed node N stresses its lv devices by |V(N)| (to VSS) or
+* |V(VDD) - V(N)| (to VDD), at the same instant; the figure lv_vmax is the
+* largest of these over the nodes below and over the window [tm0, tm1], and
+* never less than VDD itself (the devices across the rails). It reads these
+* nodes only and takes every other lv node as lying between the rails, which
+* does not hold for the inner nodes of series stacks: in each NAND4 of clkgen
+* the node between the top NMOS (gate x) and the next (gate hi), b1s1 or b2s1,
+* floats while both gates are low and is pulled below VSS when hi falls, so
+* the off top NMOS (XB1N1, XB2N1) carries more than VDD from drain to source.
+* Those nodes are not read here: lv_vmax leaves them out (signoff/pending,
+* lv_stress_clkgen_nand4). Nodes, chosen where a capacitor or a resistor
 * string can carry a node outside the rails:
 *   clkgen's outputs PHI1, PHI2 (the stage caps' bottom plates), BL1, BL2
 *   (into the boost block) and RD1, RD2, the lv gates behind its guard
@@ -19,8 +25,9 @@
 *   bench's node vref).
 * A node missing from the circuit is an ngspice error (no such vector); each
 * step of the chain below is a new vector, so the error leaves the last one
-* undefined and the run prints no figure: the list must name every lv node that can leave
-* the rails, so a renamed or added block fails here until it is listed.
+* undefined and the run prints no figure: a listed node that is renamed or
+* removed fails here until the list names it again. A node added to the
+* circuit is not read until it is listed.
 * Every node here must be in the deck's save line.
 
 let lvw0 = v(vdd)

@@ -81,7 +81,7 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
      - startup and startup_cut benches print vgs_s5_max and vox_mb5_max (S5's gate-boost
        PMOS) at every corner; both are inside hv_vmax, held to 3.3 V by rows
        startup_hv_stress (ss_cold) and startup_cut_hv_stress (tt, ff_hot). Clean-clone
-       CI run of d8a5bf0: S5's |Vgs| at most 2.65 V (tt), 2.42 V (ss_cold), 2.76 V (ff_hot);
+       CI run of d8a5bf0: S5's \|Vgs\| at most 2.65 V (tt), 2.42 V (ss_cold), 2.76 V (ff_hot);
        hv_vmax 2.99, 2.44, 3.27 V.
    * - DR15
      - Start-up from a discharged boost rail deadlocks: no BST edge can rise with VB at 0.
@@ -194,3 +194,8 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
        macro: the short at 1.0 us (tt and ss_cold, tree of 2bc9415) shows it fall during the
        recovery and rise again (design notes, note 44); the logic bench checks the rule (row
        logic_bench, CI 5c42d9c).
+   * - lv stress, clkgen's NAND4
+     - At 1.32 V, or as EN falls, b1s1 or b2s1 falls below VSS: XB1N1 or XB2N1 exceeds 1.45 V.
+     - serious
+     - none yet (signoff/pending, lv_stress_clkgen_nand4).
+     - none: the lv stress measure omits these nodes.

@@ -83,7 +83,7 @@ VDD, temperature and process at each corner; 50 uA into 200 pF; code 8 unless sa
 | open-loop output, pump core alone, 50 uA | 3.749 (ss_cold) | 4.177 | 4.528 (ff_hot) | V | 3.1 | CI 23ad7c6, signoff/pump_core.toml | core extracted |
 | worst hv device voltage, start-up from 0 V | 2.20 (ss_cold) | 2.59 | 3.07 (ff_hot) | V | 3.3 | CI 23ad7c6 (tt and ff_hot: the first 2.5 us, where it peaks; event view) | macro, core extracted |
 | worst hv device voltage, regulation | 2.11 (ss_cold) | 2.33 | 2.55 (ff_hot) | V | 3.3 | CI 23ad7c6 | macro, core extracted |
-| worst lv device voltage, regulation | 1.21 (ss_cold) | 1.30 | 1.40 (ff_hot) | V | 1.45 | CI 23ad7c6 | macro, core extracted |
+| worst lv device voltage, regulation, at the listed nodes (note 2) | 1.21 (ss_cold) | 1.30 | 1.40 (ff_hot) | V | 1.45 | CI 23ad7c6 | macro, core extracted |
 | boost rail VB, least under the pump's BST load | 1.955 (ss_cold) | 2.169 | 2.357 (ff_hot) | V | 1.9 | CI 23ad7c6 | boost + core extracted |
 | switch \|Vgs\| in conduction, S1 to S5, ss_cold, least over 16 mismatch samples | 1.561 (S2) | | 1.713 (S1) | V | 1.5 | CI 23ad7c6 (nominal sample, the rows' figures: 1.567 (S2) to 1.721 (S1); S5 1.677, 8 mV less with XME, design notes, note 46) | macro, core extracted |
 | clkgen conduction window | 12.59 (ss_cold) | 17.76 | 19.60 (ff_hot) | ns | 12 (the plan's) | CI 23ad7c6 (11.87 at ss_cold in CI 0075c59, before the gap and guard were shortened, design notes, note 36) | schematic |
@@ -98,6 +98,19 @@ reads its figures over 4 whole cycles after 18 (design notes, notes 38 and 40): 
 0.1 mV of runs of 60 cycles at tt and ss_cold (vout_slope 2 to 9 mV/us over the 17 runs of CI
 2fc6409). The earlier 40-cycle run from a cruder start read the open-loop output 40 to
 52 mV low (CI 0075c59: 0.859 V mean - 3 sigma at ss_cold).
+
+Note 2: every worst lv device voltage in this datasheet (this table, the tables of sections
+Power-up and Output short, and the appendix's rows regulation_lv_stress and short_lv_stress)
+is the benches' lv stress measure (benches/lv_stress.inc): the largest of VDD and of each
+listed node's voltage to VSS and to VDD, at the corners named with it (no lv figure is read at
+the trim points). Its nodes are clkgen's PHI1, PHI2, BL1, BL2, RD1 and RD2; the boost block's
+CKA, CKB, CKX, BL1B, BL2B and ENB; the divider's taps TAP0 to TAP15, its tree's inner nodes
+and FB; and VREF. It takes every other lv node as lying between the rails. The lv figures
+leave out the inner nodes of clkgen's NAND4 stacks. Such a node falls below VSS when its upper
+gates turn off, and the off NMOS above it then exceeds 1.45 V from drain to source: in
+regulation at 1.32 V (every process at 0 C, tt and ss at 100 C), and at typical when EN goes
+low (signoff/pending, lv_stress_clkgen_nand4). At the three corners in regulation that NMOS
+stays within 1.45 V but above the figures given here.
 
 The corner summary of every row of CI 23ad7c6, as tools/datasheet_plots.py writes it from
 values.csv, is in the appendix.
@@ -166,7 +179,7 @@ leave worst), gear integration; results in doc/powerup.md.
 | held code at the end (TRIM 9, latches started at 6) | 9 | 9 |
 | VOUT settled (2 %), from the ramp's start | 17.27 us | 12.21 us |
 | READY's first rise | 17.63 us | 12.43 us |
-| worst hv / lv device voltage | 2.390 / 1.218 V | 2.678 / 1.399 V |
+| worst hv / lv device voltage (lv at the listed nodes, section Electrical characteristics, note 2) | 2.390 / 1.218 V | 2.678 / 1.399 V |
 
 Neither run is on the signed-off tree (doc/powerup.md says what each lacks); the ff_hot run
 stopped on its time step at its planned end. Both runs' READY and release measures had a
@@ -218,7 +231,7 @@ stop, ss_cold and ff_hot to 1.2 us). "Before XME": CI 5c42d9c.
 |---|---|---|---|---|---|
 | worst hv device voltage | 3.088 V (S4, N3 - N4) | 2.893 V (S4, N3 - N4) | 3.222 V (S4, N3 - N4) | 3.612 (S5) / 3.496 (S5) / 3.050 V (S4) | 3.3 V |
 | N4 - VOUT (across S5 and XME) | 2.614 V | 2.296 V | 2.113 V | 3.612 / 3.496 V / - | 3.3 V |
-| worst lv device voltage | 1.330 V | 1.215 V | 1.406 V | 1.307 / 1.215 / 1.403 V | 1.45 V |
+| worst lv device voltage, at the listed nodes (section Electrical characteristics, note 2) | 1.330 V | 1.215 V | 1.406 V | 1.307 / 1.215 / 1.403 V | 1.45 V |
 | from the release to the first skipped cycle | 5.23 us | 6.78 us | 4.68 us | 5.43 / 6.93 / 4.88 us | 12 us (project row) |
 | READY low after the short, high at the end | yes | yes | yes | - | - |
 
@@ -414,6 +427,9 @@ ss_cold=DIR ff_hot=DIR` from the CI run's model folders (spec/model/CORNER/model
 ## Not met
 
 From signoff/pending and CI 23ad7c6:
+- Device stress, 1.45 V for lv devices (the architecture, section Budgets): not met at the
+  inner nodes of clkgen's NAND4 stacks, which no bench reads (section Electrical
+  characteristics, note 2; signoff/pending, lv_stress_clkgen_nand4).
 - The trim bench's count runs take the controller's event view, whose count run at tt, 1.2 V,
   27 C read 1.72 mV above the transistor view's (design notes, note 50), over the 1 mV that
   the architecture allows a lever; cause not found (signoff/pending, lever_trim_event_view).
@@ -444,7 +460,8 @@ Written by `python3 tools/datasheet_plots.py --values build/signoff/gaterail/spe
 --run "CI 23ad7c6"` (with --trim for the trim table above) on that run's folder
 (least, typical and greatest of each row over its corners, points and samples; the value
 "schematic" in values.csv is signoff's label for the macro benches, see Runs). The open_loop
-row's two figures are mean - 3 sigma and mean + 3 sigma.
+row's two figures are mean - 3 sigma and mean + 3 sigma. The rows regulation_lv_stress and
+short_lv_stress read the listed nodes only (section Electrical characteristics, note 2).
 
 | row | min (where) | typ (tt) | max (where) | unit | figures |
 |---|---|---|---|---|---|

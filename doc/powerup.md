@@ -40,7 +40,7 @@ reads levels only above 0.6 V and picks times exactly, with known-answer tests
 | READY's first rise as a level (VDD above 0.6 V) | 17.63 us | 12.43 us |
 | READY's rise against settling | 0.36 us after t_settle | 0.22 us after t_settle |
 | PORN first above VDD/2 with VDD above 0.3 V (old measure) | 2.78 us (VDD 0.30 V) | 7.22 us (VDD 0.95 V) |
-| worst hv / lv device voltage over the run | 2.390 / 1.218 V | 2.678 / 1.399 V |
+| worst hv / lv device voltage over the run (lv at the lv stress measure's listed nodes, which leave out clkgen's NAND4 inner nodes: the datasheet, section Electrical characteristics, note 2) | 2.390 / 1.218 V | 2.678 / 1.399 V |
 
 Read: the held code is TRIM at both corners although the latches started at its inverse and
 the flip-flops at 1, so the controller was reset while VDD rose; READY rose only after VOUT
