@@ -198,4 +198,4 @@ of the sign-off (signoff/gaterail.toml) are named where they hold a finding in C
      - At 1.32 V, or as EN falls, b1s1 or b2s1 falls below VSS: XB1N1 or XB2N1 exceeds 1.45 V.
      - serious
      - none yet (signoff/pending, lv_stress_clkgen_nand4).
-     - none: the lv stress measure omits these nodes.
+     - none in CI: the measure omits these nodes (design notes, note 52).

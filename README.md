@@ -128,7 +128,7 @@ tree's inner nodes and FB; VREF), at the corners named, taking every other lv no
 between the rails. They leave out the inner nodes of clkgen's NAND4 stacks, where the off NMOS
 above the node exceeds 1.45 V from drain to source in regulation at 1.32 V (every process at
 0 C, tt and ss at 100 C) and at typical when EN goes low (the datasheet, section Electrical
-characteristics, note 2; signoff/pending, lv_stress_clkgen_nand4).
+characteristics, note 2; design notes, note 52; signoff/pending, lv_stress_clkgen_nand4).
 
 The sign-off's report labels these figures "schematic" since the macro as a whole has no
 layout; its run folders' netlists hold pump_core as extracted by Magic, and it notes the

@@ -109,8 +109,8 @@ and FB; and VREF. It takes every other lv node as lying between the rails. The l
 leave out the inner nodes of clkgen's NAND4 stacks. Such a node falls below VSS when its upper
 gates turn off, and the off NMOS above it then exceeds 1.45 V from drain to source: in
 regulation at 1.32 V (every process at 0 C, tt and ss at 100 C), and at typical when EN goes
-low (signoff/pending, lv_stress_clkgen_nand4). At the three corners in regulation that NMOS
-stays within 1.45 V but above the figures given here.
+low (design notes, note 52; signoff/pending, lv_stress_clkgen_nand4). At the three corners in
+regulation that NMOS stays within 1.45 V but above the figures given here.
 
 The corner summary of every row of CI 23ad7c6, as tools/datasheet_plots.py writes it from
 values.csv, is in the appendix.

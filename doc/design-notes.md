@@ -284,6 +284,22 @@ name the run that made them; each says whether it is schematic or extracted.
   its known-answer case). Regulation at ff_hot, schematic core: lv_vmax 1.398 V
   (`signoff sim signoff/gaterail.toml regulation --corner ff_hot`, this round).
 
+### 52. The lv stress leaves out clkgen's NAND4 inner nodes, where an off NMOS exceeds 1.45 V
+- Seen: in runs of the whole macro with the extracted core outside CI (not repeated on this
+  tree, and no bench of the project reads the node), the top NMOS of a NAND4 in clkgen (XB1N1
+  or XB2N1) held more than 1.45 V from drain to source in regulation at 1.32 V (every process
+  at 0 C, tt and ss at 100 C) and at tt as EN fell; at the three corners it stayed within
+  1.45 V, above the rows regulation_lv_stress and short_lv_stress.
+- Cause: in nb1 = NAND4(x1, hi1, en1, BOOSTEN), and side 2's, the node between the top NMOS
+  (gate x) and the next (gate hi), b1s1 or b2s1, floats while both gates are low; when hi
+  falls its gate-source charge pulls the node below VSS and leakage brings it back only over
+  microseconds, so the off top NMOS carries VDD plus that. The lv stress measure
+  (benches/lv_stress.inc) reads a list of nodes and took every other lv node as lying between
+  the rails, so it did not see this.
+- Fix: none yet. The measure's comment, the datasheet (section Electrical characteristics,
+  note 2) and the README say what the lv figures read and where they exceed 1.45 V; the
+  circuit and the measure are not changed (signoff/pending, lv_stress_clkgen_nand4).
+
 ### 22. The uic start at ff_hot stopped at 5 ps
 - Seen: the startup and headroom benches at ff_hot (every node at 0 V, VDD at 1.32 V from
   the first instant) stopped on "timestep too small" at 5 ps, node xdut.xbst.fa (the
