@@ -14,6 +14,7 @@ Every figure names its run and its netlist.
 
 | run | what was run |
 |---|---|
+| CI c4c2486 | clean-clone CI run of commit c4c2486 (`time bash .ci/run` in a clone beside shared/, eight cores: both SIGNOFF PASS, the lock compared, 70.7 minutes). Since CI 23ad7c6 the circuits and benches are the same (documents, comments, tests and a check's place in the event view's generator changed, its written view byte for byte the same), and its values.csv gives every line of this datasheet's trim and corner tables unchanged; it is named here for the simulation cost only. |
 | CI 23ad7c6 | clean-clone CI run of commit 23ad7c6 (`bash .ci/run`: `signoff run signoff/gaterail.toml` and `signoff/pump_core.toml`, both SIGNOFF PASS; 122.5 minutes on the slower machine of design notes, notes 48 to 51), figures from its values.csv and its run folders' logs. Against CI 2fc6409: the power-on reset and READY's count in the macro (notes 41 to 43), the output-short clamps XMC, XMD and XME in the drawn core (notes 44 and 46), the VREF pin's 1 kOhm (note 45), gear integration in every deck (note 45), and the controller's event view in XSPICE's own digital models in headroom, startup, startup_cut, short and the trim bench's count runs (note 50); regulation and the model bench keep the controller as transistors. |
 | CI 2fc6409 | clean-clone CI run of commit 2fc6409 (`bash .ci/run`: `signoff run signoff/gaterail.toml` and `signoff/pump_core.toml`, both SIGNOFF PASS), figures from its values.csv and its run folders' logs. Against CI 0075c59: clkgen's gap and guard delays are shorter (design notes, note 36), the trim runs stop once on an in-deck count (note 37), the headroom and the model bench's open-loop runs start on their settled cycle and run 22 and 30 cycles (notes 38, 40), and the start-up run ends 2 us after its first skip (note 39); trapezoidal integration, every deck at reltol 1e-4, the whole start-up at ss_cold only (tt and ff_hot: its first 2.5 us). |
 | CI 0075c59 | clean-clone CI run of commit 0075c59 (gaterail SIGNOFF OPEN with clkgen_window at ss_cold on the pending list, pump_core SIGNOFF PASS): the circuits of CI 520156e, the benches as CI 2fc6409's but for the changes named there; quoted where a figure was not run again. |
@@ -437,10 +438,12 @@ From signoff/pending and CI 23ad7c6:
   64.7 mV (ff_hot) in CI 23ad7c6. The binding 120 mV row is met. Three attempts (design
   notes, note 29): with the storage caps at 0.7 C the schematic core gave 51.1 / 48.6 /
   52.8 mV at some 2 points of efficiency; not taken.
-- Simulation cost (design review DR16 to DR18): 52,343 s of transient analysis against
-  12,000 s, 116 minutes of queue against 30, in CI 23ad7c6 on the slower machine of design
-  notes, notes 48 to 51, whose CI took 122.5 minutes from clone to exit, over CI's 120 (CI
-  2fc6409 on the earlier machine: 14,671 s and 42 minutes; README, section Simulation speed).
+- Simulation cost (design review DR16 to DR18): 29,645 s of transient analysis against
+  12,000 s, 67 minutes of queue against 30, in CI c4c2486 (the decks of CI 23ad7c6; 70.7
+  minutes from clone to exit on eight cores); CI 23ad7c6 on the slower machine of design
+  notes, notes 48 to 51: 52,343 s, 116 minutes of queue, 122.5 minutes from clone to exit,
+  over CI's 120 (CI 2fc6409 on an earlier machine: 14,671 s and 42 minutes; README, section
+  Simulation speed).
   Gear integration in place of trapezoidal (note 45), the controller's and the power-on
   reset's devices (note 43) and the short bench made each CI dearer; the controller's event
   view in XSPICE's own digital models (note 50) halves the runs that take it.
